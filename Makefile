@@ -3,19 +3,26 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim gmid test check clean
+.PHONY: all sim gmid test check clean records trim-sweep mismatch-200
 
 all: sim
 
+# Python packages, once per requirements change
+SETUP := build/.setup
+$(SETUP): requirements.txt
+	@echo "installing the Python packages in requirements.txt"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
 # whole circuit at the typical corner
-sim:
+sim: $(SETUP)
 	signoff sim signoff/vitane.toml idle --corner tt --samples 0
 	signoff sim signoff/vitane.toml startup --corner tt --at ramp_us=10,10000
 
-gmid:
+gmid: $(SETUP)
 	$(PYTHON) gmid/build.py --out build/gmid
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -v tests
 
 check: gmid test
@@ -23,6 +30,28 @@ check: gmid test
 		echo "signoff run $$config"; \
 		signoff run $$config; \
 	done
+
+# recorded runs, too long for CI
+RECORDS := records/vitane_records.toml
+RECORD := $(PYTHON) scripts/records.py
+
+records: trim-sweep mismatch-200
+
+trim-sweep: $(SETUP)
+	@set -e; for corner in tt slow_cold fast_hot; do \
+		echo "trim sweep at $$corner"; \
+		signoff sim $(RECORDS) trim --schematic --corner $$corner --samples 0 -j 1 --out build/records/trim_$$corner || true; \
+		$(RECORD) collect build/records/trim_$$corner trim records/trim_$$corner.csv --view schematic \
+			--command "signoff sim $(RECORDS) trim --schematic --corner $$corner --samples 0"; \
+	done
+	$(RECORD) trim records/trim_tt.csv records/trim_slow_cold.csv records/trim_fast_hot.csv --out records/trim_summary.csv
+
+# Go on past a failed sample, so that the table records it.
+mismatch-200: $(SETUP)
+	signoff sim $(RECORDS) untrimmed --schematic --corner tt --samples 200 -j 2 --out build/records/mismatch_200 || true
+	$(RECORD) collect build/records/mismatch_200 untrimmed records/mismatch_200.csv --view schematic \
+		--command "signoff sim $(RECORDS) untrimmed --schematic --corner tt --samples 200"
+	$(RECORD) spread records/mismatch_200.csv vref_untrimmed_v
 
 clean:
 	rm -rf build

@@ -135,3 +135,10 @@ Stopped transients
    When a transient aborts, meas reads the empty window as zero, so a stopped idle run printed a
    supply current of 0 uA, which meets its row. The idle and startup benches refuse a run that ended
    early.
+
+Trim sweep by operating point
+   A first trim sweep solved one operating point per code. At slow_cold, code 11011 read 3.2 mV
+   above code 11010, a false reversal. Its operating point had failed gmin and source stepping, and
+   ngspice's transient fallback stopped with the op-amp's inputs still 0.4 mV apart. The sweep and
+   the untrimmed mismatch run now step the code in one transient after a supply ramp, and
+   scripts/records.py marks a run whose log shows a numerical stop as failed.
