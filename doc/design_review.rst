@@ -123,3 +123,83 @@ Second review
        netlist, with DRC and LVS.
      - later, with the layout. Until then the rows are judged on the schematic and are listed as
        pending.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read block by block, its failing start-up waveforms node by node and its
+noise at fast_hot device by device, and three short runs were made from the specification and the
+plan alone. The fixes below are in the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The start-up's release is a knife edge. At slow_cold, -20 C, on the 10 ms ramp, ngspice
+       stopped at 8.31 ms (rail 0.90 V) as ready crept through the Schmitt trigger's threshold and
+       the kick began to let go of vg. The same stop ended 8 of 40 mismatch samples. The 1 mA kick
+       held vref at the rail, up to 1.15 V for 8.9 us at fast_hot.
+     - serious
+     - FIX11
+     - rows settle_ramp_10ms (6 of 6 runs) and vref_sigma (40 of 40 samples), the recorded 40-seed
+       10 ms start-up at slow_cold (``make startup-seeds``) and the recorded rail dips
+       (``make dips``)
+   * - 12
+     - xzero (gate vg, source vref) was not off at lock. At fast_hot its VGS was +0.074 V against a
+       0.158 V threshold and it carried 1.3 nA into vref. At ff, 1.32 V, 85 C with wcs passives PSRR
+       at 1 kHz was 39.65 dB.
+     - serious
+     - FIX12
+     - row psrr_1k at every corner, and at the ff_wcs crossing in signoff/vitane_crossings.toml
+   * - 13
+     - noise_10k was 421 nV/rtHz at fast_hot and 446 at the ff_wcs crossing. Flicker was 26 % of
+       the power at 10 kHz, two thirds of it in the core mirror, so op-amp current alone reached
+       about 388.
+     - serious
+     - FIX13
+     - row noise_10k at every corner and at the crossings. The design notes list each .noise
+       contribution at fast_hot.
+   * - 14
+     - startup_inject was ground current less supply current, a net in which 1.87 nA out of vg and
+       1.33 nA into vref cancelled to 0.16 nA.
+     - moderate
+     - FIX14
+     - row startup_inject
+   * - 15
+     - The 10 ms runs ended mid-ramp. At fast_hot the run stopped at 8.58 ms with the rail at
+       1.13 V and read its final vref there.
+     - moderate
+     - Each run lasts until the end of the ramp plus 400 us, and the final value is taken there.
+     - row settle_ramp_10ms
+   * - 16
+     - The sink-bias filter sat 6.8 to 8.1 times below the loop crossover, not the ten times its
+       comment gave.
+     - minor
+     - FIX16
+     - row loop_phase_margin
+   * - 17
+     - Comments disagreed with devices: the kick's comment named a 13/0.5 um output PMOS and a
+       leakage under 1 nA, and xzero was called off at lock.
+     - minor
+     - The start-up's comments were rewritten with the new devices.
+     - FIX17
+   * - 18
+     - 216 nV/rtHz of flicker at 10 kHz extrapolates to about 300 uVpp from 0.1 to 10 Hz against
+       the 150 uVpp stretch, two thirds of it from the core mirror.
+     - moderate
+     - FIX18
+     - stretch row noise_0p1_10hz from the model, pending with the model
+   * - 19
+     - The first-order equation with the simulated VBE gives 0.5942 V at tt against 0.6007 V from
+       the transistors, so a model on ideal delta-VBE and an ideal mirror ratio misses
+       model_agreement four times over.
+     - moderate
+     - The model will take delta-VBE against temperature, the mirror ratio against drain voltage
+       and the op-amp offset from block benches at the same corner.
+     - row model_agreement, pending with the model
