@@ -17,6 +17,9 @@ def main():
     view.load_layout(gds)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
+    # device labels of the kit's cells would hide the arrays
+    view.set_config("text-visible", "false")
+    view.set_config("cell-box-visible", "false")
     if len(sys.argv) > 8:
         view.zoom_box(db.DBox(*(float(value) for value in sys.argv[5:9])))
     else:

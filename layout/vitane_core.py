@@ -324,12 +324,15 @@ def resistor_array(cell, devices, channel, x0, y0):
         return x0 + column * UNIT_PITCH_X, y0 + (row + 1) * UNIT_PITCH_Y
 
     # dummy rows and columns around the array
+    dummies = set()
     for column in range(columns):
         for row in (-1, rows):
-            rppd_unit(cell, devices, *unit_xy(column, row), dummy=True)
+            dummies.add((column, row))
     for column in list(range(dummy_columns)) + list(range(columns - dummy_columns, columns)):
         for row in range(rows):
-            rppd_unit(cell, devices, *unit_xy(column, row), dummy=True)
+            dummies.add((column, row))
+    for column, row in dummies:
+        rppd_unit(cell, devices, *unit_xy(column, row), dummy=True)
 
     for pair, (instance, index, count) in enumerate(order):
         _, units, top, _, _, _ = info[instance]
@@ -339,6 +342,8 @@ def resistor_array(cell, devices, channel, x0, y0):
         for position in range(2 * rows):
             column, row = (left, position) if position < rows else (right, 2 * rows - 1 - position)
             rppd_unit(cell, devices, *unit_xy(column, row), dummy=position >= used)
+            if position >= used:
+                dummies.add((column, row))
         # links inside each column and across the top
         for position in range(used - 1):
             column, row = (left, position) if position < rows else (right, 2 * rows - 2 - position)
@@ -366,10 +371,32 @@ def resistor_array(cell, devices, channel, x0, y0):
             square(cell, VIA1, x + 0.25, y - 0.28, VIA)
             channel.drop(end, x + 0.25, y - 0.28 + 0.15)
 
-    # substrate tie above
+    # Dummies are tied to vss, because a floating dummy leaves a node that only gmin holds.
+    # Every run of dummies in a column reaches a dummy row, and bars join both rows.
+    for column in range(columns):
+        row = -1
+        while row <= rows:
+            if (column, row) not in dummies:
+                row += 1
+                continue
+            first = row
+            while (column, row + 1) in dummies:
+                row += 1
+            x, y_first = unit_xy(column, first)
+            _, y_last = unit_xy(column, row)
+            rect(cell, METAL1, x + 0.02, y_first - 0.43, x + 0.48, y_last + 1.43)
+            row += 1
+    x_first, y_bottom = unit_xy(0, -1)
+    x_last, y_high = unit_xy(columns - 1, rows)
+    rect(cell, METAL1, x_first + 0.02, y_bottom - 0.43, x_last + 0.48, y_bottom - 0.13)
+    rect(cell, METAL1, x_first + 0.02, y_high + 1.13, x_last + 0.48, y_high + 1.43)
+
+    # substrate tie above, joined to the dummies' top bar at both ends
     x_left, _ = unit_xy(-1, 0)
     x_right, y_top = unit_xy(columns, rows + 1)
     ptap(cell, x_left - 0.5, y_top, x_right, y_top + 1.0)
+    for x in (x_first, x_last):
+        rect(cell, METAL1, x + 0.02, y_high + 1.13, x + 0.48, y_top + 0.5)
     square(cell, VIA1, x_left, y_top + 0.5, VIA)
     channel.drop("vss", x_left, y_top + 0.65)
     return x_right + 1.0
