@@ -41,9 +41,12 @@ TRACK_PITCH = 0.6
 
 # Resistor array: rows of units in each column, unit pitches
 RESISTOR_ROWS = 24
-UNIT_PITCH_X = 0.8
-UNIT_PITCH_Y = 2.2
-RSIL_PITCH_X = 1.3
+UNIT_PITCH_X = core.UNIT_WIDTH_UM + 0.3
+UNIT_PITCH_Y = core.UNIT_LENGTH_UM + 1.2
+UNIT_TOP = core.UNIT_LENGTH_UM
+UNIT_EDGE = core.UNIT_WIDTH_UM - 0.02
+UNIT_MIDDLE = core.UNIT_WIDTH_UM / 2
+RSIL_PITCH_X = core.RSIL_WIDTH_UM + 0.3
 
 # npn array pitch
 NPN_PITCH_X = 7.0
@@ -51,7 +54,7 @@ NPN_PITCH_Y = 7.4
 
 # Mirror pitches
 MIRROR_GAP = 1.0
-DEGENERATION_PITCH = 0.8
+DEGENERATION_PITCH = core.UNIT_WIDTH_UM + 0.3
 
 PORTS = core.PORTS.split()
 GLOBAL_NETS = ["vss", "vdd", "vg", "va", "vb", "vref", "ibn", "q2", "va_tap",
@@ -307,7 +310,7 @@ def resistor_order(strings):
 def rppd_unit(cell, devices, x, y, dummy=False):
     cell.add(gdstk.Reference(devices["core_rppd_unit"], (x, y)))
     if dummy:
-        rect(cell, METAL1, x + 0.02, y - 0.43, x + 0.48, y + 1.43)
+        rect(cell, METAL1, x + 0.02, y - 0.43, x + UNIT_EDGE, y + UNIT_TOP + 0.43)
 
 
 def resistor_array(cell, devices, channel, x0, y0):
@@ -349,27 +352,27 @@ def resistor_array(cell, devices, channel, x0, y0):
             column, row = (left, position) if position < rows else (right, 2 * rows - 2 - position)
             x, y = unit_xy(column, row)
             if position == rows - 1:
-                rect(cell, METAL1, x + 0.02, y + 1.13, x + UNIT_PITCH_X + 0.48, y + 1.43)
+                rect(cell, METAL1, x + 0.02, y + UNIT_TOP + 0.13, x + UNIT_PITCH_X + UNIT_EDGE, y + UNIT_TOP + 0.43)
             else:
-                rect(cell, METAL1, x + 0.02, y + 1.13, x + 0.48, y + link)
+                rect(cell, METAL1, x + 0.02, y + UNIT_TOP + 0.13, x + UNIT_EDGE, y + link)
         # start at the foot of the left column
         x, y = unit_xy(left, 0)
-        square(cell, VIA1, x + 0.25, y - 0.28, VIA)
+        square(cell, VIA1, x + UNIT_MIDDLE, y - 0.28, VIA)
         start = top if index == 0 else f"{instance}_jump{index}"
-        channel.drop(start, x + 0.25, y - 0.28 + 0.15)
+        channel.drop(start, x + UNIT_MIDDLE, y - 0.28 + 0.15)
         # end at the foot of the right column, over the dummies where the string stops short
         last = used - 1
         end = f"{instance}_rsil" if index == count - 1 else f"{instance}_jump{index + 1}"
         rx, _ = unit_xy(right, 0)
         if last < rows:
             x, y = unit_xy(left, last)
-            square(cell, VIA1, x + 0.25, y + 1.28, VIA)
-            rect(cell, METAL2, x + 0.1, y + 1.13, rx + 0.4, y + 1.43)
-            channel.drop(end, rx + 0.25, y + 1.43)
+            square(cell, VIA1, x + UNIT_MIDDLE, y + UNIT_TOP + 0.28, VIA)
+            rect(cell, METAL2, x + 0.1, y + UNIT_TOP + 0.13, rx + UNIT_EDGE - 0.08, y + UNIT_TOP + 0.43)
+            channel.drop(end, rx + UNIT_MIDDLE, y + UNIT_TOP + 0.43)
         else:
             x, y = unit_xy(right, 2 * rows - 1 - last)
-            square(cell, VIA1, x + 0.25, y - 0.28, VIA)
-            channel.drop(end, x + 0.25, y - 0.28 + 0.15)
+            square(cell, VIA1, x + UNIT_MIDDLE, y - 0.28, VIA)
+            channel.drop(end, x + UNIT_MIDDLE, y - 0.28 + 0.15)
 
     # Dummies are tied to vss, because a floating dummy leaves a node that only gmin holds.
     # Every run of dummies in a column reaches a dummy row, and bars join both rows.
@@ -384,19 +387,19 @@ def resistor_array(cell, devices, channel, x0, y0):
                 row += 1
             x, y_first = unit_xy(column, first)
             _, y_last = unit_xy(column, row)
-            rect(cell, METAL1, x + 0.02, y_first - 0.43, x + 0.48, y_last + 1.43)
+            rect(cell, METAL1, x + 0.02, y_first - 0.43, x + UNIT_EDGE, y_last + UNIT_TOP + 0.43)
             row += 1
     x_first, y_bottom = unit_xy(0, -1)
     x_last, y_high = unit_xy(columns - 1, rows)
-    rect(cell, METAL1, x_first + 0.02, y_bottom - 0.43, x_last + 0.48, y_bottom - 0.13)
-    rect(cell, METAL1, x_first + 0.02, y_high + 1.13, x_last + 0.48, y_high + 1.43)
+    rect(cell, METAL1, x_first + 0.02, y_bottom - 0.43, x_last + UNIT_EDGE, y_bottom - 0.13)
+    rect(cell, METAL1, x_first + 0.02, y_high + UNIT_TOP + 0.13, x_last + UNIT_EDGE, y_high + UNIT_TOP + 0.43)
 
     # substrate tie above, joined to the dummies' top bar at both ends
     x_left, _ = unit_xy(-1, 0)
     x_right, y_top = unit_xy(columns, rows + 1)
     ptap(cell, x_left - 0.5, y_top, x_right, y_top + 1.0)
     for x in (x_first, x_last):
-        rect(cell, METAL1, x + 0.02, y_high + 1.13, x + 0.48, y_top + 0.5)
+        rect(cell, METAL1, x + 0.02, y_high + UNIT_TOP + 0.13, x + UNIT_EDGE, y_top + 0.5)
     square(cell, VIA1, x_left, y_top + 0.5, VIA)
     channel.drop("vss", x_left, y_top + 0.65)
     return x_right + 1.0
@@ -418,7 +421,7 @@ def rsil_block(cell, devices, channel, x0, y0):
             x = heads[index]
             # odd joins at the top, even ones at the foot
             y = y0 + segment + 0.07 if index % 2 == 0 else y0 - 0.33
-            rect(cell, METAL1, x + 0.02, y, x + RSIL_PITCH_X + 0.98, y + 0.26)
+            rect(cell, METAL1, x + 0.02, y, x + RSIL_PITCH_X + core.RSIL_WIDTH_UM - 0.02, y + 0.26)
         # start at the foot of the first segment
         square(cell, VIA1, heads[0] + 0.22, y0 - 0.2, VIA)
         rect(cell, METAL2, heads[0] + 0.02, y0 - 0.35, heads[0] + 0.42, y0 - 0.05)
@@ -426,11 +429,11 @@ def rsil_block(cell, devices, channel, x0, y0):
         # end at the foot of the last, or brought down its right half from its top
         x = heads[-1]
         if count % 2 == 0:
-            square(cell, VIA1, x + 0.75, y0 - 0.2, VIA)
-            channel.drop(bottom, x + 0.75, y0 - 0.05)
+            square(cell, VIA1, x + core.RSIL_WIDTH_UM - 0.25, y0 - 0.2, VIA)
+            channel.drop(bottom, x + core.RSIL_WIDTH_UM - 0.25, y0 - 0.05)
         else:
-            square(cell, VIA1, x + 0.81, y0 + segment + 0.2, VIA)
-            channel.drop(bottom, x + 0.81, y0 + segment + 0.35)
+            square(cell, VIA1, x + core.RSIL_WIDTH_UM - 0.19, y0 + segment + 0.2, VIA)
+            channel.drop(bottom, x + core.RSIL_WIDTH_UM - 0.19, y0 + segment + 0.35)
         top = max(top, y0 + segment + 0.53)
         column += 1  # a gap column between sections
 
@@ -479,10 +482,10 @@ def mirror(cell, devices, channel, x0, y0):
         y = y0 + (len(resistor_rows) - 1 - row) * DEGENERATION_PITCH
         cell.add(gdstk.Reference(resistor, (rx0 + length, y), rotation=math.pi / 2))
         if name == "dummy":
-            rect(cell, METAL1, rx0 - 0.43, y + 0.02, rx0 + length + 0.43, y + 0.48)
+            rect(cell, METAL1, rx0 - 0.43, y + 0.02, rx0 + length + 0.43, y + UNIT_EDGE)
         heads[row] = y
     # vdd bar over the left heads
-    rect(cell, METAL1, rx0 - 0.43, y0 + 0.02, rx0 - 0.13, rows_top - DEGENERATION_PITCH + 0.48)
+    rect(cell, METAL1, rx0 - 0.43, y0 + 0.02, rx0 - 0.13, rows_top - DEGENERATION_PITCH + UNIT_EDGE)
 
     # source tracks between the resistors and the transistors
     track_top = rows_top + 0.6 * (len(active) + 1)
@@ -498,9 +501,9 @@ def mirror(cell, devices, channel, x0, y0):
         y_head = heads[row]
         riser = riser0 + 0.6 * order
         # resistor foot to its riser
-        rect(cell, METAL1, rx0 + length + 0.13, y_head + 0.1, riser + 0.21, y_head + 0.4)
-        via(cell, METAL1, METAL2, riser, y_head + 0.25)
-        rect(cell, METAL2, riser - TRACK / 2, y_head + 0.25, riser + TRACK / 2, y_track)
+        rect(cell, METAL1, rx0 + length + 0.13, y_head + UNIT_MIDDLE - 0.15, riser + 0.21, y_head + UNIT_MIDDLE + 0.15)
+        via(cell, METAL1, METAL2, riser, y_head + UNIT_MIDDLE)
+        rect(cell, METAL2, riser - TRACK / 2, y_head + UNIT_MIDDLE, riser + TRACK / 2, y_track)
         via(cell, METAL2, METAL3, riser, y_track)
         rect(cell, METAL3, x + 0.15, y_track - TRACK / 2, riser, y_track + TRACK / 2)
         via(cell, METAL2, METAL3, x + 0.15, y_track)
