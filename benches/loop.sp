@@ -19,12 +19,6 @@ xcore vdd 0 vg va vb vref ibn va_tap r3_4 r3_3 r3_2 r3_1 r3_0 vitane_core
 xopamp vdd 0 vb va opamp_out ibn vitane_opamp
 xstartup vdd_startup 0 vg vref va va_tap vitane_startup
 xtrim r3_4 r3_3 r3_2 r3_1 r3_0 trim4 trim3 trim2 trim1 trim0 0 vitane_trim
-xwire_vg vg 0 cparasitic c=40f
-xwire_va va 0 cparasitic c=20f
-xwire_vb vb 0 cparasitic c=20f
-xwire_vref vref 0 cparasitic c=30f
-xwire_ibn ibn 0 cparasitic c=15f
-xwire_va_tap va_tap 0 cparasitic c=15f
 xload vref 0 cap_cmim w=36.5u l=36.5u
 
 * locked-state guess, as benches/nodeset.spice gives it for the top level
