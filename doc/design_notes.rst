@@ -135,3 +135,111 @@ Stopped transients
    When a transient aborts, meas reads the empty window as zero, so a stopped idle run printed a
    supply current of 0 uA, which meets its row. The idle and startup benches refuse a run that ended
    early.
+
+Layout
+------
+
+layout/vitane_core.py draws the core with gdstk and writes build/layout/vitane_core.gds. It reads
+every unit count and size from ip/vitane_core.py, so a change there moves the layout. The kit's
+npn13G2 comes from sg13g2_pr.gds, and the rppd, rsil and PMOS cells from the kit's PCells through
+layout/pcells.py, one at a time. `make layout` draws the GDS and its picture
+(doc/vitane_core_layout.png is a copy of it) and writes the netlist that signoff simulates.
+
+.. image:: vitane_core_layout.png
+
+Floorplan, from left to right, above a channel of Metal3 tracks that carries every net and the
+port labels at its left end:
+
+================  ========================================================================
+Block             Arrangement
+================  ========================================================================
+npn array         14 x 14 npn13G2 at 7.0 x 7.4 um: 12 x 12 active units in a ring of 52
+                  dummies. Q1's 16 units sit on rows and columns 1, 4, 7 and 10 of the 12,
+                  so their centroid is the array's. Emitters on Metal3 rows, anodes on Metal4.
+rppd array        26 rows of 0.5 x 1 um units at 0.8 x 2.2 um: 35 column pairs, each a string
+                  that runs up one column and down the next, spread over the array in
+                  proportion to each resistor's units (R1, R2A, R2B, R3 and the five trim
+                  segments), two dummy columns at each end and a dummy row above and below.
+rsil sections     the rsil part of each resistor, cut into equal segments under 55 um
+PMOS mirror       m1 m2 m3 m3 m4 m3 m2 m1 between two dummies in one well, with the 96 um
+                  degeneration resistors in rows below, dummies at both ends
+================  ========================================================================
+
+Dummies are tied: npn dummies have base, collector and emitter on vss, rppd dummies are joined to
+vss, PMOS dummies to vdd. Each npn13G2's pSD ring carries a row of contacts on both sides into its
+emitter row, and ptap strips run above and below the npn array, above the rppd array and the rsil
+sections and under the mirror's resistors. An ntap strip ties the mirror's well.
+
+Three odd unit counts (m3 has 3, m4 has 1) can't all share one centroid in a row. M1 and M2 share
+the array's centre exactly, M3's lies a sixth of a pitch to one side of it and M4's half a pitch to
+the other side.
+
+Results, from the extracted layout, `signoff run signoff/vitane_core.toml -j 2` (about 25 s):
+
+=========================  ==========================================================
+Item                       Result
+=========================  ==========================================================
+size                       361.8 x 123.4 um, 44,639 um2
+DRC (kit's KLayout deck)   0 errors; density and antenna rules not run
+LVS (Magic and Netgen)     match, 13 ports, 2,195 devices before merging
+wiring                     2,089 fF kept of Magic's 2,818 fF (layout/extracted.py)
+mirror_ratio               7.976 (slow_cold) to 7.992 (fast_hot), limit 7.92 to 8.08
+layout/rules.py            0 violations, farthest N+ 1.73 um from a tie
+=========================  ==========================================================
+
+mirror_ratio is the core's supply current over M4's current with M4 wired as the mirror's diode
+through 10 kohm into 330 kohm (benches/core_alone.sp). The eight units must carry equal currents
+within 1 %, because the M3 to M1 ratio sets VREF directly and a 1 % error is 6 mV, a third of the
+18 mV that vref_corners allows either side. The figure is the same on the schematic (7.987 at tt,
+`signoff sim signoff/vitane_core.toml core_alone --schematic`), because Magic's extraction holds no
+wire resistance.
+
+signoff/vitane.toml simulates the same extracted core in every bench, and ip/vitane.spice and the
+loop bench no longer carry the core's estimated wire loads; the extracted core puts 153 fF on vg
+against the 40 fF estimate. The idle bench at tt (`signoff sim signoff/vitane.toml idle --corner
+tt`) gives 0.60069 V and 16.91 uA on the extracted core against 0.60072 V and 16.91 uA on the
+schematic, and takes about 70 s a run against 30 s. Without the wire loads the schematic run
+at tt, 85 C stops with 'timestep too small' in Q1 at 8.8 us, so schematic runs of the top level
+are no longer a reference for transients.
+
+layout/rules.py measures two rules of the kit on the GDS: every part of an N+ area outside a well
+within 20 um of a contacted pSD tie (LU.b), and the space beside a wide line (0.22 um on Metal1
+wider than 0.3 um, 0.24 um on Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um
+where width and run pass 10 um, 5 um on TopMetal2 wider than 5 um over a run above 50 um). `make
+rules` runs it, and it fails on a missing, garbled or empty layout and on any diagonal metal edge,
+which it can't measure. The kit's own LU.b covers only transistors' N+, so the npn collectors are
+checked by this script alone. The planted fault npn_ring_untied removes the contacts from the npn
+rings, which leaves the middle rows 50 um from a tie, and the script reports it.
+
+pSD gaps between npn cells
+   The first run of the deck gave 364 pSD.b errors: the npn13G2 cells' pSD rings at 7.0 x 7.4 um
+   left gaps of 0.30 and 0.29 um against 0.31 um. pSD now fills the space between the cells.
+
+pSD over the collectors
+   A single pSD rectangle over the whole array hid all 196 npn13G2 from Magic, which then shorted
+   va to vss through the substrate. The cell's pSD is a ring whose hole keeps the collector n+. The
+   fill leaves each cell's hole open.
+
+Via2 space on the emitters
+   Nine Via2 cuts on each emitter at 0.4 um pitch gave 0.21 um of space against 0.22 um, 1,176
+   errors. The pitch is 0.45 um.
+
+Floating dummies
+   The rppd dummies were shorted across their heads but left floating, 594 nets that only
+   ngspice's gmin held. They are joined to vss through both dummy rows and the ptap strip.
+
+Solver stall on the extracted core
+   Magic's netlist holds 12,600 capacitors, most of them couplings of a few aF between resistor
+   units. With them ngspice's default solver did not finish the core's operating point in 5
+   minutes, while without capacitors it took 1.8 s. layout/extracted.py leaves out every
+   capacitor under 1 fF, and the operating point takes 1.7 s. That keeps 74 % of the capacitance
+   and at least 95 % on every port net (vg 153 of 158 fF). An idle run at tt took 68 s at 1 fF,
+   69 s with no capacitors and about twice as long at 0.1 fF. The script also leaves out the 648
+   dummies whose terminals all lie on one net, as LVS does. signoff simulates that netlist in both
+   configurations.
+
+Self-heating in the extracted core
+   Magic writes each npn13G2 without the schematic's selft=0, so the kit's self-heating came back.
+   The idle transient at tt, 85 C printed 'temperature limiting function received NaN' and was
+   stopped unfinished after 8 minutes. layout/extracted.py gives every npn13G2 selft=0, as the
+   schematic has it.
