@@ -2,9 +2,10 @@
 """Vitane core extracted netlist for simulation."""
 
 # Reads the netlist that `signoff extract` writes from the drawn core and keeps every device and
-# every capacitor of at least 0.1 fF. With all 12,600 of Magic's capacitors, most of them aF
+# every capacitor of at least 1 fF. With all 12,600 of Magic's capacitors, most of them aF
 # couplings between resistor units, ngspice's default solver spends minutes on the core's
-# operating point; at 0.1 fF it takes seconds and keeps about 87 % of the capacitance.
+# operating point. At 1 fF it takes seconds, the idle transient runs twice as fast as at 0.1 fF,
+# and every port net keeps at least 95 % of its capacitance (about 74 % of the whole).
 # Dummies with every terminal on one net carry nothing and go, as they do in LVS.
 # Every npn13G2 gets the schematic's selft=0, which the layout can't carry: with the kit's
 # default self-heating the transient stalls at zero current.
@@ -14,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-THRESHOLD_F = 1e-16
+THRESHOLD_F = 1e-15
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 
