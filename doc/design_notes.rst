@@ -198,9 +198,13 @@ signoff/vitane.toml simulates the same extracted core in every bench, and ip/vit
 loop bench no longer carry the core's estimated wire loads; the extracted core puts 153 fF on vg
 against the 40 fF estimate. The idle bench at tt (`signoff sim signoff/vitane.toml idle --corner
 tt`) gives 0.60069 V and 16.91 uA on the extracted core against 0.60072 V and 16.91 uA on the
-schematic, and takes about 70 s a run against 30 s. Without the wire loads the schematic run
-at tt, 85 C stops with 'timestep too small' in Q1 at 8.8 us, so schematic runs of the top level
-are no longer a reference for transients.
+schematic, and takes about 70 s a run against 30 s. On the extracted core at tt, noise_10k is
+396.4 nV/rtHz and the loop crosses over at 243 kHz with 83.2 degrees of margin. Without the wire
+loads the schematic run at tt, 85 C stops with 'timestep too small' in Q1 at 8.8 us, so schematic
+runs of the top level are no longer a reference for transients.
+
+A trial copy with 1.5 um rppd units, four M3 units and 70 R1 units drew a layout that passed DRC
+and LVS with no change to the script.
 
 layout/rules.py measures two rules of the kit on the GDS: every part of an N+ area outside a well
 within 20 um of a contacted pSD tie (LU.b), and the space beside a wide line (0.22 um on Metal1
