@@ -1,0 +1,35 @@
+"""Recovery of vref after a rail dip"""
+
+import numpy as np
+
+from measure.settle import settle_time
+from measure.traces import run_post, TraceError, read_columns, run_folder
+
+DIP_START_S = 300e-6
+EDGE_S = 1e-6
+BEFORE_S = 50e-6
+
+
+def recovery(time, vref, source):
+    """Recovery after the dip in seconds, and the shift of vref's final value from before the dip in volts."""
+    before = (time >= DIP_START_S - BEFORE_S) & (time <= DIP_START_S)
+    if np.count_nonzero(before) < 2:
+        raise TraceError("the trace holds no locked window before the dip")
+    after = time >= DIP_START_S + EDGE_S
+    if np.count_nonzero(after) < 3:
+        raise TraceError("the trace ends before the dip")
+    # from the dip's floor on, settle_time finds the rail's return through 1.08 V
+    seconds = settle_time(time[after], vref[after], source[after])
+    shift = vref[-1] - np.mean(vref[before])
+    return seconds, shift
+
+
+def main():
+    trace = read_columns(run_folder() / "dip.txt", 3)
+    seconds, shift = recovery(trace[:, 0], trace[:, 1], trace[:, 2])
+    print(f"recover_us = {seconds * 1e6:.3f}")
+    print(f"vref_shift_mv = {shift * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    run_post(main)
