@@ -78,13 +78,14 @@ xschmitt_n_feedback vdd_startup kick_gate schmitt_n vss_startup sg13_lv_nmos w=0
 * charge and not by junctions alone.
 xschmitt_p_cap schmitt_p vdd_startup cap_cmim w=3u l=3u
 xschmitt_n_cap schmitt_n vss_startup cap_cmim w=3u l=3u
-* about 240 fF of NMOS gate, so that the trigger's edge is set by its own devices
-xkick_cap vss_startup kick_gate vss_startup vss_startup sg13_lv_nmos w=4u l=4u
+* about 220 fF, linear, so that the trigger's edge is set by its own devices
+xkick_cap kick_gate vss_startup cap_cmim w=12u l=12u
 
 * release inverter
 xrelease_p release kick_gate vdd_startup vdd_startup sg13_lv_pmos w=0.3u l=1u
 xrelease_n_top release kick_gate release_mid vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xrelease_n_bottom release_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
+xrelease_mid_cap release_mid vss_startup cap_cmim w=3u l=3u
 * about 20 fF, holds release against the hold units' gate coupling
 xrelease_cap release vss_startup cap_cmim w=3u l=3u
 
