@@ -19,20 +19,6 @@ sim: layout
 	signoff sim signoff/vitane.toml idle --corner tt --samples 0
 	signoff sim signoff/vitane.toml startup --corner tt --at ramp_us=10,10000
 
-# rail dips after lock, to 0.9, 0.5 and 0 V for 10 and 100 us
-DIPS_COMMAND := signoff sim records/vitane_records.toml dip --corner tt,slow_cold,fast_hot --at dip_v=0.9,0.5,0 --at dip_us=10,100 -j 2 --out build/dips
-dips:
-	mkdir -p build
-	$(DIPS_COMMAND) | tee build/dips.log
-	$(PYTHON) -m measure.tabulate dip --figures recover_us,vref_shift_mv --command "$(DIPS_COMMAND)" --out records/dips.csv build/dips.log
-
-# the 10 ms start-up at slow_cold over 40 mismatch seeds
-SEEDS_COMMAND := signoff sim records/startup_seeds.toml startup --corner slow_cold --at ramp_us=10000 --at temp=-20 --samples 40 -j 2 --out build/startup_seeds
-startup-seeds:
-	mkdir -p build
-	$(SEEDS_COMMAND) | tee build/startup_seeds.log
-	$(PYTHON) -m measure.tabulate startup --figures settle_us,vref_peak_v,idd_peak_ua --command "$(SEEDS_COMMAND)" --out records/startup_seeds.csv build/startup_seeds.log
-
 gmid: $(SETUP)
 	$(PYTHON) gmid/build.py --out build/gmid
 
@@ -60,23 +46,36 @@ check: gmid test layout rules
 RECORDS := records/vitane_records.toml
 RECORD := $(PYTHON) scripts/records.py
 
-records: trim-sweep mismatch-200
+records: trim-sweep mismatch-200 startup-seeds dips
 
-trim-sweep: $(SETUP)
+trim-sweep: layout
 	@set -e; for corner in tt slow_cold fast_hot; do \
 		echo "trim sweep at $$corner"; \
-		signoff sim $(RECORDS) trim --schematic --corner $$corner --samples 0 -j 1 --out build/records/trim_$$corner || true; \
-		$(RECORD) collect build/records/trim_$$corner trim records/trim_$$corner.csv --view schematic \
-			--command "signoff sim $(RECORDS) trim --schematic --corner $$corner --samples 0"; \
+		signoff sim $(RECORDS) trim --corner $$corner --samples 0 -j 1 --out build/records/trim_$$corner || true; \
+		$(RECORD) collect build/records/trim_$$corner trim records/trim_$$corner.csv --view extracted \
+			--command "signoff sim $(RECORDS) trim --corner $$corner --samples 0"; \
 	done
 	$(RECORD) trim records/trim_tt.csv records/trim_slow_cold.csv records/trim_fast_hot.csv --out records/trim_summary.csv
 
 # Go on past a failed sample, so that the table records it.
-mismatch-200: $(SETUP)
-	signoff sim $(RECORDS) untrimmed --schematic --corner tt --samples 200 -j 2 --out build/records/mismatch_200 || true
-	$(RECORD) collect build/records/mismatch_200 untrimmed records/mismatch_200.csv --view schematic \
-		--command "signoff sim $(RECORDS) untrimmed --schematic --corner tt --samples 200"
+mismatch-200: layout
+	signoff sim $(RECORDS) untrimmed --corner tt --samples 200 -j 2 --out build/records/mismatch_200 || true
+	$(RECORD) collect build/records/mismatch_200 untrimmed records/mismatch_200.csv --view extracted \
+		--command "signoff sim $(RECORDS) untrimmed --corner tt --samples 200"
 	$(RECORD) spread records/mismatch_200.csv vref_untrimmed_v
+
+# the 10 ms start-up at slow_cold over 40 mismatch seeds
+SEEDS := signoff sim records/startup_seeds.toml startup --corner slow_cold --at ramp_us=10000 --at temp=-20 --samples 40
+startup-seeds: layout
+	$(SEEDS) -j 2 --out build/records/startup_seeds || true
+	$(RECORD) collect build/records/startup_seeds startup records/startup_seeds.csv --view extracted --command "$(SEEDS)"
+	$(RECORD) spread records/startup_seeds.csv settle_us
+
+# rail dips after lock, to 0.9, 0.5 and 0 V for 10 and 100 us
+DIPS := signoff sim records/vitane_records.toml dip --corner tt,slow_cold,fast_hot --at dip_v=0.9,0.5,0 --at dip_us=10,100
+dips: layout
+	$(DIPS) -j 2 --out build/records/dips || true
+	$(RECORD) collect build/records/dips dip records/dips.csv --view extracted --command "$(DIPS)"
 
 clean:
 	rm -rf build
