@@ -7,8 +7,9 @@
 * The dip's start is fixed at 300 us, where measure/dip.py looks for it.
 .param dip_v=0.5 dip_us=10
 .param dip_start=300e-6 edge=1e-6
-.param rise_start={dip_start + edge + dip_us * 1e-6}
-.csparam stop_time={dip_start + 2 * edge + dip_us * 1e-6 + 400e-6}
+.param dip_length={dip_us}
+.param rise_start={dip_start + edge + dip_length * 1e-6}
+.csparam stop_time={dip_start + 2 * edge + dip_length * 1e-6 + 400e-6}
 vsupply supply 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + edge} {dip_v} {rise_start} {dip_v} {rise_start + edge} {vdd})
 vsupply_startup supply_startup 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + edge} {dip_v} {rise_start} {dip_v} {rise_start + edge} {vdd})
 rsupply supply vdd 10
