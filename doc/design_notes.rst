@@ -67,6 +67,11 @@ PSP gate noise
 Start-up
 --------
 
+The start-up senses the core current with a long PMOS on vg, compares vref with va_tap, and pulls
+vg down through a weak kick until the comparator sees the core running. A Schmitt trigger turns the
+comparator's slow output into one release, hold units give the comparator its hysteresis, and a
+soft gate lets the kick go over microseconds. The figures below are from the schematic.
+
 No kick from zero current
    The kit's NMOS off leakage is far above the PMOS subthreshold current, so the comparator output
    first defaulted to "released" and the start-up never kicked. The comparator now has three vref
@@ -76,21 +81,48 @@ No kick in the cold
    A leakage stack that held ready low in the zero-current state worked at 85 C but not at -20 C,
    where the core stayed at zero current through the whole 10 ms ramp at tt. The stack was replaced
    by an NMOS with its gate on vg and its source on vref, which conducts in strong inversion in that
-   state and is off at lock.
+   state.
+
+Zero-current detector on at lock
+   That NMOS was 0.3 / 8 um. With vref under its source its threshold is only 0.16 V at fast_hot,
+   while vg - vref is +0.074 V at lock, so it carried 1.3 nA into vref and passed supply ripple to it.
+   The detector is now 0.15 / 0.13 um, whose halo raises the threshold to 0.40 V at fast_hot, under
+   a 0.15 / 16 um limiter that keeps it from kicking again on the dip of vref after a release. The
+   margin below is the model's threshold less VGS at lock, from the idle bench.
+
+Kick against the op-amp
+   The first kick was a 1 mA stack. It held vg at 2 mV, so vref followed the rail while it was on
+   (0.72 V at a 0.90 V rail, 1.15 V at fast_hot), and on release the op-amp, wound up against it,
+   threw vg to the rail. The kick is now a 0.15 / 8 um device over a 0.15 / 0.13 um one and sinks
+   about 2 uA, a twentieth of what the op-amp's 8 / 4 um output PMOS sources. In the zero-current
+   state the op-amp has no tail current and its output PMOS is off, so 2 uA is enough to start the
+   core, and once the op-amp has headroom it holds vg against the kick. A kick of 20 uA still held
+   vref at 0.675 V at fast_hot and the release then dropped the core back to a kick. With the short
+   device under the kick, the start-up exchanges 0.13 nA with vg at fast_hot, against 1.55 nA with
+   the first cut's stack in the same bench.
+
+Abrupt release
+   A release within nanoseconds threw vg up through the op-amp's Miller capacitor and the core fell
+   back towards zero current. The kick's gate, kick_soft, is the release inverted through limiters
+   whose gates sit on vref and va_tap, with 0.6 pF, so the kick lets go over one to a few
+   microseconds. The limiters' gates are on core nets so that none tunnels at lock.
 
 Release at a low rail
    On the 10 ms ramp the comparator resolved at a 0.62 V rail, where the op-amp cannot hold the loop,
-   and the block cycled between kick and release. A PMOS with its gate on va now feeds the pull-up of
-   ready, so the release waits until the rail clears va by a PMOS threshold. The start-up gained the
-   va port for it.
-
-Abrupt release
-   With a hard release the op-amp's output stage threw vg to the rail and the core fell back toward
-   zero current. The Schmitt trigger's pull-down runs through a limiter whose gate is on va_tap.
+   and the block cycled between kick and release. A PMOS with its gate on va feeds the pull-up of
+   ready, so the release waits until the rail clears va by a PMOS threshold. That gate is too soft
+   for the 2 uA kick. On the 10 ms ramp at fast_hot, -20 C, the comparator releases at a 0.65 V
+   rail with vref at 0.42 V and va_tap at 0.38 V, the core falls back and the start-up kicks again
+   until the run stops at a 0.73 V rail. At slow_cold, -20 C, it releases at a 0.54 V rail with the
+   core near zero current, and the kick, whose gate is left at 0.52 V, cannot restart the core until
+   ready falls again at 7.0 ms, where the run stops. The release needs a rail condition that holds
+   the kick until the loop can lock, about 0.85 V. That is the next step, and the three 10 ms runs
+   at -20 C stay unmet until it is made.
 
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
-   limiter gated by ready made the draw 27 nA at fast_hot. The limiter is 0.15/4 um on va_tap.
+   limiter gated by ready made the draw 27 nA at fast_hot, and 0.15/40 um limiters gated by the rails
+   made it 55 nA. No limiter gate sits on a rail.
 
 Long channel in one piece
    A single 180 um M5 channel threw its gate charge onto the comparator tail in transient and drove it
@@ -101,23 +133,88 @@ M5 too strong
    draw was 36 nA. It is 1/600 of a unit in W/L.
 
 MIM cap on the kick gate
-   With a cap_cmim on the kick gate the zero-rail operating point at ss, 85 C did not converge. The
-   kick gate's capacitance is an NMOS gate.
+   A cap_cmim on the kick gate once kept the zero-rail operating point at ss, 85 C from converging,
+   so the gate carried NMOS gate capacitance. The trigger's output now carries a 12 x 12 um MIM cap
+   and the idle run at slow_cold, 85 C starts from the zero rail without trouble.
 
 HBT self-heating
    With the kit's default selft=1 the idle transient stopped with 'timestep too small' in Q2 during
    the ramp, at zero current. Self-heating is off in the core, where a unit carries under 0.1 uA.
 
-Timestep too small at the kick's edges
-   ngspice stops with 'timestep too small', blamed on Q1, at the kick's or the release's edge. The
-   same stop appears with the npn13G2 replaced by a plain diode and the rppd strings by plain
-   resistors, so neither model is the cause. Whether a run stops changes with the order in which the
-   OSDI models are loaded and with small changes anywhere in the start-up, so it is a numerical
-   knife edge rather than a circuit fault. It depends on the step that ngspice brings into the edge.
-   A maximum step of 5 us stopped most 10 ms ramps, 0.1 us stopped a third of the idle mismatch
-   samples, and 50 ns passed them. The idle bench and the 10 us ramp run at 50 ns at most and the
-   10 ms ramp at 1 us, which costs about 70 s a run. The 10 ms cases that still stop are listed in
-   signoff/pending. The cause is not found yet.
+Timestep too small at the release (not solved)
+   ngspice stops with 'timestep too small', blamed on Q1, at the release's edge. The core is quiet
+   at that instant. Only the trigger, the release inverter and the hold units move, with ready
+   creeping through the trigger's threshold. In the first cut the 1 mA kick then began to let go of
+   vg, which it held at 2 mV. With the 2 uA kick and the soft gate the core is locked when the
+   release comes, and the 10 us ramps and the nominal idle runs pass at every corner, but 7 of 40
+   idle mismatch samples at tt still stop at 22 to 23 us, as the trigger flips. Single samples ran
+   through when the hold units or the soft gate were held still, when the trigger's feedback NMOS
+   was removed or when the last four nodes without capacitance got 15 fF each, yet that last
+   change stopped 8 of another 40. A plain inverter in place of the trigger stopped too. So the
+   stop follows the release's edge, not any one node, and it is not fixed. No simulator setting
+   was changed. The 10 ms ramps at -20 C stop in the same way while the rail is still too low for
+   lock, where the start-up cycles between kick and release (next entry).
+
+Injection measured as a net current
+   startup_inject was ground current less supply current, so the kick's 1.87 nA from vg and the
+   detector's 1.33 nA into vref cancelled to 0.16 nA. The idle bench now wires the blocks as in the
+   top level with a 0 V meter on each of the start-up's four core pins and adds the magnitudes.
+   The first cut reads 2.98 nA in it at fast_hot, with a detector margin of 0.084 V.
+
+10 ms runs ended mid-ramp
+   The start-up bench stopped at ramp x min(1.08/vdd, 1) + 400 us, so at fast_hot it read the
+   final vref at a 1.13 V rail. It now runs to the end of the ramp plus 400 us.
+
+Start-up figures
+   All from the schematic, at the commit that adds this entry. Idle figures come from
+   ``signoff sim signoff/vitane.toml idle --samples 0`` (10 us ramp, read at 350 to 400 us), the
+   crossings from the same bench with the crossings configuration, and the margin is the model's
+   threshold of the zero-current detector less its VGS at lock.
+
+   =====================  ========  =========  ===========  ========  =========  =========
+   corner                 vref (V)  draw (nA)  inject (nA)  VGS (V)   Vth (V)    margin (V)
+   =====================  ========  =========  ===========  ========  =========  =========
+   tt, 27 C               0.6007    6.00       0.18         -0.099    0.507      0.606
+   tt, 85 C               0.6010    5.66       0.19         -0.091    0.482      0.573
+   slow_cold, -20 C       0.6030    5.10       0.08         -0.001    0.575      0.575
+   slow_cold, 85 C        0.6042    4.55       0.09         -0.168    0.551      0.719
+   fast_hot, 85 C         0.5988    8.28       0.36         +0.074    0.404      0.330
+   ff_wcs, 85 C           0.6056    7.72       0.35         +0.086    0.404      0.318
+   fast_low, 85 C         0.5975    7.77       0.18         -0.165    0.404      0.569
+   ss_bcs, -20 C          stop      n/a        n/a          n/a       n/a        n/a
+   =====================  ========  =========  ===========  ========  =========  =========
+
+   Start-up figures come from ``signoff sim signoff/vitane.toml startup --corner
+   tt,slow_cold,fast_hot --at ramp_us=10,10000`` and, for fast_low, the crossings configuration.
+   Settling counts from the source crossing 1.08 V. Peaks are over the whole run, the supply current
+   summed over both rails.
+
+   =======================  ============  ===========  ==============  ================
+   run                      ramp          settle (us)  peak vref (V)   peak supply (uA)
+   =======================  ============  ===========  ==============  ================
+   tt, -20 C                10 us         15.6         0.622           41.4
+   tt, 85 C                 10 us         16.2         0.661           36.5
+   slow_cold, -20 C         10 us         29.0         0.614           28.1
+   slow_cold, 85 C          10 us         26.7         0.611           24.0
+   fast_hot, -20 C          10 us         11.6         0.656           61.6
+   fast_hot, 85 C           10 us         12.7         0.732           58.0
+   fast_low                 10 us         12.7         0.726           34.4
+   tt, -20 C                10 ms         stop         n/a             n/a
+   tt, 85 C                 10 ms         0            0.601           16.9
+   slow_cold, -20 C         10 ms         stop         n/a             n/a
+   slow_cold, 85 C          10 ms         0            0.604           15.6
+   fast_hot, -20 C          10 ms         stop         n/a             n/a
+   fast_hot, 85 C           10 ms         0            0.599           18.5
+   =======================  ============  ===========  ==============  ================
+
+   The ss_bcs idle run stopped at 35.6 us, at the release. The three 10 ms runs at -20 C stopped
+   at 4.84 ms (tt, 0.58 V rail), 7.08 ms (slow_cold, 0.76 V) and 5.54 ms (fast_hot, 0.73 V).
+   On the 10 ms ramps that finish, the core locks before the rail reaches 1.08 V, so the peaks are
+   the locked values. Mismatch at tt over 40 fixed seeds
+   (``signoff sim signoff/vitane.toml idle --corner tt --samples 40``): 33 runs finish, with a vref
+   sigma of 5.66 mV (0.5901 to 0.6166 V), and 7 stop at the release, so vref_sigma is not met.
+
+
 
 Benches
 -------
