@@ -33,7 +33,7 @@ def parse(lines, bench):
 
 
 def write(rows, names, command, view, out):
-    out.write(f"# {command}\n")
+    out.write(f"# written by measure/tabulate.py from the output of: {command}\n")
     out.write(f"# view: {view}; a run that failed has its error in the last column\n")
     writer = csv.writer(out, lineterminator="\n")
     writer.writerow(["run"] + names + ["error"])

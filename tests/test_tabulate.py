@@ -27,7 +27,7 @@ def test_table_names_its_command_and_leaves_a_failed_run_empty():
     out = io.StringIO()
     write(parse(LOG.splitlines(), "dip"), ["recover_us", "vref_shift_mv"], "make dips", "schematic", out)
     lines = out.getvalue().splitlines()
-    assert lines[0] == "# make dips"
+    assert lines[0] == "# written by measure/tabulate.py from the output of: make dips"
     assert lines[2] == "run,recover_us,vref_shift_mv,error"
     assert lines[3] == "tt dip_v=0.9 dip_us=10.0,12.5,-0.25,"
     assert lines[4].startswith("tt dip_v=0.0 dip_us=100.0,,,")
