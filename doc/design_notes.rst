@@ -214,6 +214,15 @@ Start-up figures
    (``signoff sim signoff/vitane.toml idle --corner tt --samples 40``): 33 runs finish, with a vref
    sigma of 5.66 mV (0.5901 to 0.6166 V), and 7 stop at the release, so vref_sigma is not met.
 
+Rail dips
+   ``make dips`` drops both rails, through the start-up bench's 10 ohm, to 0.9, 0.5 or 0 V for
+   10 or 100 us with 1 us edges, 300 us after a 10 us ramp, and writes records/dips.csv. Recovery
+   counts from the rail's return through 1.08 V until vref stays within 1 % of its final value. Of
+   18 runs, 15 recover in 16.2 us or less and return to the value before the dip within 1 uV. A dip
+   to 0.9 V never disturbs the reference beyond 1 % (0 to 1.1 us). Three runs stop with 'timestep
+   too small' on the restart: tt and slow_cold after 100 us at 0 V, and fast_hot after 10 us at
+   0.5 V. They are the release's stop above and stay unmet.
+
 
 
 Benches
