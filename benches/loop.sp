@@ -27,7 +27,6 @@ xload vref 0 cap_cmim w=36.5u l=36.5u
 .nodeset v(xopamp.sink_gate)=0.25
 .nodeset v(xstartup.ready)={vdd} v(xstartup.kick_gate)=0 v(xstartup.release)={vdd} v(xstartup.detect)=0
 .nodeset v(xstartup.schmitt_p)={vdd} v(xstartup.schmitt_n)=0 v(xstartup.rail)={vdd}
-.nodeset v(xstartup.kick_soft)=0 v(xstartup.release_mid)=0
 
 * Tian probe between the op-amp output and every gate on vg
 vprobe vg opamp_out dc 0 ac 1

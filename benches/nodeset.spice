@@ -8,6 +8,3 @@
 .nodeset v(xdut.xstartup.ready)={vdd} v(xdut.xstartup.kick_gate)=0 v(xdut.xstartup.release)={vdd}
 .nodeset v(xdut.xstartup.detect)=0
 .nodeset v(xdut.xstartup.schmitt_p)={vdd} v(xdut.xstartup.schmitt_n)=0 v(xdut.xstartup.rail)={vdd}
-* Keep the soft kick gate low too. Left to Newton, it sent the operating point at fast_hot into
-* gmin and source stepping for over eight minutes.
-.nodeset v(xdut.xstartup.kick_soft)=0 v(xdut.xstartup.release_mid)=0

@@ -38,17 +38,11 @@ xhold_1 detect release hold_1 vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xhold_2 detect release hold_2 vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xhold_mirror_1 hold_1 tap_side vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xhold_mirror_2 hold_2 tap_side vss_startup vss_startup sg13_lv_nmos w=1u l=1u
-* Give detect and the hold units about 15 fF each. They sit in the loop that closes through the
-* release, and with junctions alone that loop's regeneration had almost no charge to carry it.
-xdetect_cap detect vss_startup cap_cmim w=3u l=3u
-xhold_1_cap hold_1 vss_startup cap_cmim w=3u l=3u
-xhold_2_cap hold_2 vss_startup cap_cmim w=3u l=3u
 
 * gain stage to ready
 * Load of 0.15 / 60 um in four segments, three times the sense W/L, carries only leakage at lock.
 * Gate the release on the rail. The pull-up of ready only conducts once vdd_startup clears va by a
-* PMOS threshold, so the kick holds through the low part of a slow ramp where the op-amp has no
-* headroom.
+* PMOS threshold, so the kick holds through the low part of a slow ramp where the op-amp has no headroom.
 xrail rail va vdd_startup vdd_startup sg13_lv_pmos w=2u l=0.5u
 xgain_load_1 gain_load_1 vg rail vdd_startup sg13_lv_pmos w=0.15u l=15u
 xgain_load_2 gain_load_2 vg gain_load_1 vdd_startup sg13_lv_pmos w=0.15u l=15u
@@ -57,14 +51,12 @@ xgain_load_4 ready vg gain_load_3 vdd_startup sg13_lv_pmos w=0.15u l=15u
 * stacked 0.3 / 0.13 um, the lowest off leakage of the kit's NMOS
 xgain_top ready detect gain_mid vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xgain_bottom gain_mid detect vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
-xgain_mid_cap gain_mid vss_startup cap_cmim w=3u l=3u
 * Hold ready low in the zero-current state with a device that needs no leakage to work. Its gate
-* is on vg and its source on vref, so it conducts in strong inversion while vg sits well above a
-* vref near zero. Keep it at 0.15 / 0.13 um. The short channel's halo raises its threshold to about
-* 0.40 V with vref under it at ff, 85 C, against 0.16 V at L 8u, so it stays well off at lock,
-* where vg - vref reaches +0.07 V at 1.32 V. The 0.15 / 16 um device above it limits the pull-down
-* to 30 to 200 nA with vg 0.5 V above vref, so the dip of vref just after a release does not kick
-* again at once.
+* is on vg and its source on vref, so it conducts while vg sits well above a vref near zero.
+* Keep it at 0.15 / 0.13 um. The short channel's halo raises its threshold to about 0.40 V with
+* vref under it at ff, 85 C, against 0.16 V at L 8u, so it stays off at lock, where vg - vref
+* reaches +0.07 V at 1.32 V. The 0.15 / 16 um device above it limits the pull-down to 30 to
+* 200 nA with vg 0.5 V above vref, so the dip of vref just after a release does not kick again.
 xzero_limit ready vg zero_mid vss_startup sg13_lv_nmos w=0.15u l=16u
 xzero zero_mid vg vref vss_startup sg13_lv_nmos w=0.15u l=0.13u
 xready_cap ready vss_startup cap_cmim w=4u l=4u
@@ -75,46 +67,30 @@ xschmitt_p_top schmitt_p ready vdd_startup vdd_startup sg13_lv_pmos w=0.3u l=1u
 xschmitt_p_bottom kick_gate ready schmitt_p vdd_startup sg13_lv_pmos w=0.3u l=1u
 xschmitt_p_feedback vss_startup kick_gate schmitt_p vdd_startup sg13_lv_pmos w=0.3u l=1u
 xschmitt_n_top kick_gate ready schmitt_n vss_startup sg13_lv_nmos w=0.3u l=0.13u
-xschmitt_n_bottom schmitt_n ready vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
+xschmitt_n_bottom schmitt_n ready slow vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xschmitt_n_feedback vdd_startup kick_gate schmitt_n vss_startup sg13_lv_nmos w=0.3u l=0.13u
-* Give the trigger's inner nodes about 15 fF each, so that its regeneration is carried by
-* charge and not by junctions alone.
-xschmitt_p_cap schmitt_p vdd_startup cap_cmim w=3u l=3u
-xschmitt_n_cap schmitt_n vss_startup cap_cmim w=3u l=3u
-* about 220 fF, linear, so that the trigger's edge is set by its own devices
-xkick_cap kick_gate vss_startup cap_cmim w=12u l=12u
+
+* soft release
+* The limiter's gate sits on va_tap, not on a rail, so that it sinks about 0.15 uA at every
+* corner and its gate does not tunnel at lock. An abrupt release let the op-amp's output stage
+* throw vg to the rail, and the core fell back to near zero current.
+xschmitt_n_limit slow va_tap vss_startup vss_startup sg13_lv_nmos w=0.15u l=4u
+* About 240 fF of NMOS gate. A cap_cmim here stopped the operating point at ss, 85 C and zero
+* rail from converging.
+xkick_cap vss_startup kick_gate vss_startup vss_startup sg13_lv_nmos w=4u l=4u
 
 * release inverter
 xrelease_p release kick_gate vdd_startup vdd_startup sg13_lv_pmos w=0.3u l=1u
 xrelease_n_top release kick_gate release_mid vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xrelease_n_bottom release_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
-xrelease_mid_cap release_mid vss_startup cap_cmim w=3u l=3u
-* about 15 fF, holds release against the hold units' gate coupling
-xrelease_cap release vss_startup cap_cmim w=3u l=3u
-
-* soft kick gate, release inverted through current-limited devices
-* The limiters' gates sit on core nets, not on the rails, so that no limiter gate tunnels at lock.
-* On vref, the pull-up limiter is fully on in the zero-current state, where the kick is needed.
-* On va_tap, the pull-down limiter sinks about 0.2 uA once the core runs, so kick_soft takes
-* one to a few microseconds to fall and the kick lets go slowly enough for the op-amp to follow.
-* A kick that let go within nanoseconds threw vg up through the op-amp's Miller
-* capacitor, the core fell back towards zero current and the start-up kicked again.
-xsoft_p_limit soft_p vref vdd_startup vdd_startup sg13_lv_pmos w=0.15u l=10u
-xsoft_p kick_soft release soft_p vdd_startup sg13_lv_pmos w=0.3u l=1u
-xsoft_n kick_soft release soft_n vss_startup sg13_lv_nmos w=0.3u l=0.13u
-xsoft_n_limit soft_n va_tap vss_startup vss_startup sg13_lv_nmos w=0.15u l=4u
-* about 0.6 pF
-xsoft_cap kick_soft vss_startup cap_cmim w=20u l=20u
 
 * kick
-* The long 0.15 / 8 um device sets the kick at about 2 uA with its gate at the rail, about a
-* twentieth of what the op-amp's 8 / 4 um output PMOS can source. In the zero-current state the
-* op-amp has no tail current and its output PMOS is off, so the kick only has to beat leakage
-* there. Once the op-amp has headroom it keeps vg against the kick, so vref is not dragged towards
-* the rail while the kick is on.
-* The short 0.15 / 0.13 um device below it holds the off leakage into vg down, because the
-* halo of the short channel gives it the higher threshold.
-xkick_limit vg kick_soft kick_mid vss_startup sg13_lv_nmos w=0.15u l=8u
-xkick kick_mid kick_soft vss_startup vss_startup sg13_lv_nmos w=0.15u l=0.13u
+* Two 1 / 0.5 um in series, W/L near 1, hold vg against the op-amp's 8 / 4 um output PMOS in
+* the false state with the diodes off, where the op-amp is biased. A 2 uA kick left that state
+* stable at slow_cold. The first cut's 4 / 0.13 um stack drove vg so hard that ngspice stopped at
+* its edge at tt, 85 C. While the kick is on, vref follows the rail, up to about 1.07 V at
+* fast_hot on the 10 us ramp.
+xkick_top vg kick_gate kick_mid vss_startup sg13_lv_nmos w=1u l=0.5u
+xkick_bottom kick_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=1u l=0.5u
 
 .ends vitane_startup
