@@ -68,9 +68,10 @@ Start-up
 --------
 
 The start-up senses the core current with a long PMOS on vg, compares vref with va_tap, and pulls
-vg down through a weak kick until the comparator sees the core running. A Schmitt trigger turns the
+vg down through a kick until the comparator sees the core running. A Schmitt trigger turns the
 comparator's slow output into one release, hold units give the comparator its hysteresis, and a
-soft gate lets the kick go over microseconds. The figures below are from the schematic.
+limiter on va_tap lets the kick go over microseconds. The figures below are from the extracted
+core with the other blocks as schematics unless an entry says otherwise.
 
 No kick from zero current
    The kit's NMOS off leakage is far above the PMOS subthreshold current, so the comparator output
@@ -90,34 +91,33 @@ Zero-current detector on at lock
    a 0.15 / 16 um limiter that keeps it from kicking again on the dip of vref after a release. The
    margin below is the model's threshold less VGS at lock, from the idle bench.
 
-Kick against the op-amp
-   The first kick was a 1 mA stack. It held vg at 2 mV, so vref followed the rail while it was on
-   (0.72 V at a 0.90 V rail, 1.15 V at fast_hot), and on release the op-amp, wound up against it,
-   threw vg to the rail. The kick is now a 0.15 / 8 um device over a 0.15 / 0.13 um one and sinks
-   about 2 uA, a twentieth of what the op-amp's 8 / 4 um output PMOS sources. In the zero-current
-   state the op-amp has no tail current and its output PMOS is off, so 2 uA is enough to start the
-   core, and once the op-amp has headroom it holds vg against the kick. A kick of 20 uA still held
-   vref at 0.675 V at fast_hot and the release then dropped the core back to a kick. With the short
-   device under the kick, the start-up exchanges 0.13 nA with vg at fast_hot, against 1.55 nA with
-   the first cut's stack in the same bench.
+Kick against the op-amp (three attempts)
+   The first kick was a 4 / 0.13 um stack that sinks about 1 mA. It held vg at 2 mV, so vref
+   followed the rail while it was on (1.15 V for 8.9 us at fast_hot), and ngspice stopped at its
+   edge at tt, 85 C on the 10 us ramp and in 8 of 40 idle mismatch samples.
+   The second attempt made the kick a 0.15 / 8 um device, about 2 uA, behind a soft gate of 0.6 pF
+   and two limiters, on the argument that the op-amp has no tail current in the zero-current state.
+   The operating point at slow_cold then showed a state that the review had not named. With the
+   diodes off, vref at 0.19 V and va at 0.33 V, the op-amp is biased through ibn and holds vg at
+   0.51 V against 2 uA. The comparator asks for a kick, which is too weak to end that state. This
+   state is where ngspice's transient fallback of the operating point settled, so every
+   small-signal bench at slow_cold failed its window.
+   The third attempt, a follower that lifts va, the op-amp's inverting input, during the kick, left
+   no operating point at slow_cold at all and was dropped.
+   The kick is now two 1 / 0.5 um devices in series, W/L near 1, on the first cut's release. The
+   operating point converges to lock at every corner, and the 10 us ramps pass at tt, 85 C, where the
+   first stack stopped.
 
-Abrupt release
-   A release within nanoseconds threw vg up through the op-amp's Miller capacitor and the core fell
-   back towards zero current. The kick's gate, kick_soft, is the release inverted through limiters
-   whose gates sit on vref and va_tap, with 0.6 pF, so the kick lets go over one to a few
-   microseconds. The limiters' gates are on core nets so that none tunnels at lock.
-
-Release at a low rail
-   On the 10 ms ramp the comparator resolved at a 0.62 V rail, where the op-amp cannot hold the loop,
-   and the block cycled between kick and release. A PMOS with its gate on va feeds the pull-up of
-   ready, so the release waits until the rail clears va by a PMOS threshold. That gate is too soft
-   for the 2 uA kick. On the 10 ms ramp at fast_hot, -20 C, the comparator releases at a 0.65 V
-   rail with vref at 0.42 V and va_tap at 0.38 V, the core falls back and the start-up kicks again
-   until the run stops at a 0.73 V rail. At slow_cold, -20 C, it releases at a 0.54 V rail with the
-   core near zero current, and the kick, whose gate is left at 0.52 V, cannot restart the core until
-   ready falls again at 7.0 ms, where the run stops. The release needs a rail condition that holds
-   the kick until the loop can lock, about 0.85 V. That is the next step, and the three 10 ms runs
-   at -20 C stay unmet until it is made.
+Release at a low rail (not solved)
+   On the 10 ms ramp at -20 C the comparator releases while the rail is still below about 0.9 V,
+   where the op-amp cannot hold the loop. A PMOS with its gate on va feeds the pull-up of ready, so
+   the release waits until the rail clears va by a PMOS threshold, and that condition is too soft in
+   the cold. The core falls back, the start-up kicks again, and ngspice stops with 'timestep too
+   small' blamed on a Q2 unit as the core's current collapses at the next release. Every kick tried
+   (1 mA, 2 uA with a soft gate, W/L near 1 and near 0.5) stops this way at tt, slow_cold and
+   fast_hot, between a 0.36 V and a 0.92 V rail. The release needs a rail condition that holds the
+   kick until the loop can lock, about 0.95 V as the first review asked. No simulator setting was
+   changed to hide the stop.
 
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
@@ -132,28 +132,9 @@ M5 too strong
    At 1/300 of a core unit M5 carried about 24 nA, because it has no source degeneration, and the
    draw was 36 nA. It is 1/600 of a unit in W/L.
 
-MIM cap on the kick gate
-   A cap_cmim on the kick gate once kept the zero-rail operating point at ss, 85 C from converging,
-   so the gate carried NMOS gate capacitance. The trigger's output now carries a 12 x 12 um MIM cap
-   and the idle run at slow_cold, 85 C starts from the zero rail without trouble.
-
 HBT self-heating
    With the kit's default selft=1 the idle transient stopped with 'timestep too small' in Q2 during
    the ramp, at zero current. Self-heating is off in the core, where a unit carries under 0.1 uA.
-
-Timestep too small at the release (not solved)
-   ngspice stops with 'timestep too small', blamed on Q1, at the release's edge. The core is quiet
-   at that instant. Only the trigger, the release inverter and the hold units move, with ready
-   creeping through the trigger's threshold. In the first cut the 1 mA kick then began to let go of
-   vg, which it held at 2 mV. With the 2 uA kick and the soft gate the core is locked when the
-   release comes, and the 10 us ramps and the nominal idle runs pass at every corner, but 7 of 40
-   idle mismatch samples at tt still stop at 22 to 23 us, as the trigger flips. Single samples ran
-   through when the hold units or the soft gate were held still, when the trigger's feedback NMOS
-   was removed or when the last four nodes without capacitance got 15 fF each, yet that last
-   change stopped 8 of another 40. A plain inverter in place of the trigger stopped too. So the
-   stop follows the release's edge, not any one node, and it is not fixed. No simulator setting
-   was changed. The 10 ms ramps at -20 C stop in the same way while the rail is still too low for
-   lock, where the start-up cycles between kick and release (next entry).
 
 Injection measured as a net current
    startup_inject was ground current less supply current, so the kick's 1.87 nA from vg and the
