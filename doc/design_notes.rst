@@ -135,3 +135,56 @@ Stopped transients
    When a transient aborts, meas reads the empty window as zero, so a stopped idle run printed a
    supply current of 0 uA, which meets its row. The idle and startup benches refuse a run that ended
    early.
+
+Noise and PSRR
+--------------
+
+The breakdowns below come from ``scripts/noise_breakdown.py`` and ``scripts/psrr_breakdown.py``
+on the schematic. The noise script runs the noise bench's deck with a one-point summary and sorts
+``print all`` by device, taking each device's total and splitting it into flicker, white (channel
+thermal, shot, resistor thermal), induced gate noise (PSP igig) and gate current. The supply script
+feeds each vdd connection (each mirror row, the op-amp, the trim pin's pull-up, the start-up rail)
+through its own zero-volt source and injects 1 V at 1 kHz on one at a time. It also holds the gate
+of the start-up's xzero at DC through 1 Gohm and 1 F, so that xzero's share is the difference.
+
+First cut, noise at 10 kHz
+   At fast_hot the total is 421 nV/rtHz, 26 % of the power flicker (``python3
+   scripts/noise_breakdown.py --corner fast_hot``, schematic). The ff_wcs crossing gives 446.
+
+   ===================== ======= ======= ======= ======= =====
+   device                 fast_hot (nV/rtHz)                ff_wcs
+   --------------------- --------------------------------- -----
+   \                      total   flicker white   gate    total
+   ===================== ======= ======= ======= ======= =====
+   M2 (2 units)           206     150     128     60      214
+   op-amp load, each      141     74      106     56      148
+   R1                     136     6       136     0       148
+   op-amp pair, each      122     48      95      60      126
+   M3 (3 units)           107     78      67      31      112
+   M2 degeneration        94      5       94      0       107
+   Q1                     76      1       76      0       82
+   M1 (2 units)           75      54      46      22      78
+   Q2                     68      0       68      0       73
+   R2B                    70      3       70      0       76
+   M3 degeneration        49      2       49      0       56
+   R3                     48      6       47      0       52
+   ===================== ======= ======= ======= ======= =====
+
+   The mirror and its degeneration give 39 % of the power, the op-amp 38 %, the core's resistors
+   and diodes 22 %. M2 weighs most because its noise current reaches vref with 1.6 k R3 against
+   0.6 k R3 for M1. Gate noise is a quarter of the pair's power and a sixth of the load's.
+
+First cut, noise at 10 Hz and 1 Hz
+   At fast_hot the density is 6.83 uV/rtHz at 10 Hz and 21.6 uV/rtHz at 1 Hz, all of it flicker.
+   M2 gives 48 % of that power, M3 13 %, M1 6 %, the op-amp loads 23 % and the pair 10 %, so the
+   mirror carries two thirds.
+
+First cut, PSRR at 1 kHz
+   At the ff_wcs crossing the probe deck gives 39.7 dB (``python3 scripts/psrr_breakdown.py
+   --config signoff/vitane_crossings.toml --corner ff_wcs``, schematic). xzero carries 6.7 mV/V
+   of the 10.4 mV/V, and with its gate held at DC the rest is 3.7 mV/V, 48.7 dB. The rest splits,
+   in phase with vref, into the mirror's drain-voltage gap (M3 against M1 and M2, 2.6 mV/V), the
+   trim pin's pull-up to vdd through the bit 4 switch (1.2 mV/V), the M4 row that feeds ibn
+   (1.0 mV/V), the op-amp's own rail (-1.3 mV/V) and the start-up rail (0.1 mV/V). The op-amp's
+   rail and the mirror rows each carry about 13.5 mV/V in quadrature, the loop's error at 1 kHz,
+   which cancels between them. At fast_hot the figure is 42.1 dB with 4.3 mV/V from xzero.
