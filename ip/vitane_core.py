@@ -28,10 +28,10 @@ TRIM_UNITS = (16, 8, 4, 2, 1)
 Q1_UNITS = 16
 Q2_UNITS = 128
 
-# PMOS mirror unit and its degeneration
-MIRROR_WIDTH_UM = 4.0
+# PMOS mirror unit and its degeneration, sized for noise
+MIRROR_WIDTH_UM = 8.0
 MIRROR_LENGTH_UM = 8.0
-DEGENERATION_LENGTH_UM = 96.0
+DEGENERATION_LENGTH_UM = 192.0
 MIRROR_UNITS = {"m1": ("va", 2), "m2": ("vb", 2), "m3": ("vref", 3), "m4": ("ibn", 1)}
 
 PORTS = "vdd vss vg va vb vref ibn va_tap r3_4 r3_3 r3_2 r3_1 r3_0"
@@ -114,10 +114,12 @@ def netlist():
         f".subckt vitane_core {PORTS}",
         "",
         "* PMOS mirror, 1.5 uA a unit",
-        f"* Units are {MIRROR_WIDTH_UM} / {MIRROR_LENGTH_UM} um at 0.37 uA/um, gm/ID 7.2 at L 8u in the tt table and 8.1",
-        "* in the ss table, with about 0.26 pF of gate each. The long channel holds the M3 to M1 ratio",
-        f"* while M1 and M2 see vdd - VBE. Each source has {DEGENERATION_LENGTH_UM} um of rppd, about 50 kohm and",
-        "* 75 mV, which damps the unit's mismatch and noise and lifts its output resistance.",
+        f"* Units are {MIRROR_WIDTH_UM} / {MIRROR_LENGTH_UM} um, twice the first cut's area, with about 0.5 pF of gate",
+        f"* each. Each source has {DEGENERATION_LENGTH_UM} um of rppd, about 100 kohm and 150 mV. The wide unit",
+        "* sits nearer weak inversion, so the gate sits where the first cut's 4 / 8 um unit with 75 mV had it",
+        "* (within 21 mV at every corner), and the start-up's sense copy still sees its VSG. Against that",
+        "* unit the noise current falls to 0.6 of its power at 10 kHz and 0.3 at 10 Hz, because the",
+        "* degeneration takes gm down and the area takes flicker down.",
     ]
     lines += mirror()
 

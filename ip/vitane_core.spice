@@ -858,26 +858,28 @@ xrsil unit_001 bottom vss rsil w=1.0u l=0.810u
 .subckt vitane_core vdd vss vg va vb vref ibn va_tap r3_4 r3_3 r3_2 r3_1 r3_0
 
 * PMOS mirror, 1.5 uA a unit
-* Units are 4.0 / 8.0 um at 0.37 uA/um, gm/ID 7.2 at L 8u in the tt table and 8.1
-* in the ss table, with about 0.26 pF of gate each. The long channel holds the M3 to M1 ratio
-* while M1 and M2 see vdd - VBE. Each source has 96.0 um of rppd, about 50 kohm and
-* 75 mV, which damps the unit's mismatch and noise and lifts its output resistance.
-xm1_1 va vg m1_source_1 vdd sg13_lv_pmos w=4.0u l=8.0u ng=1
-xm1_degeneration_1 vdd m1_source_1 vss rppd w=0.5u l=96.0u
-xm1_2 va vg m1_source_2 vdd sg13_lv_pmos w=4.0u l=8.0u ng=1
-xm1_degeneration_2 vdd m1_source_2 vss rppd w=0.5u l=96.0u
-xm2_1 vb vg m2_source_1 vdd sg13_lv_pmos w=4.0u l=8.0u ng=1
-xm2_degeneration_1 vdd m2_source_1 vss rppd w=0.5u l=96.0u
-xm2_2 vb vg m2_source_2 vdd sg13_lv_pmos w=4.0u l=8.0u ng=1
-xm2_degeneration_2 vdd m2_source_2 vss rppd w=0.5u l=96.0u
-xm3_1 vref vg m3_source_1 vdd sg13_lv_pmos w=4.0u l=8.0u ng=1
-xm3_degeneration_1 vdd m3_source_1 vss rppd w=0.5u l=96.0u
-xm3_2 vref vg m3_source_2 vdd sg13_lv_pmos w=4.0u l=8.0u ng=1
-xm3_degeneration_2 vdd m3_source_2 vss rppd w=0.5u l=96.0u
-xm3_3 vref vg m3_source_3 vdd sg13_lv_pmos w=4.0u l=8.0u ng=1
-xm3_degeneration_3 vdd m3_source_3 vss rppd w=0.5u l=96.0u
-xm4_1 ibn vg m4_source_1 vdd sg13_lv_pmos w=4.0u l=8.0u ng=1
-xm4_degeneration_1 vdd m4_source_1 vss rppd w=0.5u l=96.0u
+* Units are 8.0 / 8.0 um, twice the first cut's area, with about 0.5 pF of gate
+* each. Each source has 192.0 um of rppd, about 100 kohm and 150 mV. The wide unit
+* sits nearer weak inversion, so the gate sits where the first cut's 4 / 8 um unit with 75 mV had it
+* (within 21 mV at every corner), and the start-up's sense copy still sees its VSG. Against that
+* unit the noise current falls to 0.6 of its power at 10 kHz and 0.3 at 10 Hz, because the
+* degeneration takes gm down and the area takes flicker down.
+xm1_1 va vg m1_source_1 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
+xm1_degeneration_1 vdd m1_source_1 vss rppd w=0.5u l=192.0u
+xm1_2 va vg m1_source_2 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
+xm1_degeneration_2 vdd m1_source_2 vss rppd w=0.5u l=192.0u
+xm2_1 vb vg m2_source_1 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
+xm2_degeneration_1 vdd m2_source_1 vss rppd w=0.5u l=192.0u
+xm2_2 vb vg m2_source_2 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
+xm2_degeneration_2 vdd m2_source_2 vss rppd w=0.5u l=192.0u
+xm3_1 vref vg m3_source_1 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
+xm3_degeneration_1 vdd m3_source_1 vss rppd w=0.5u l=192.0u
+xm3_2 vref vg m3_source_2 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
+xm3_degeneration_2 vdd m3_source_2 vss rppd w=0.5u l=192.0u
+xm3_3 vref vg m3_source_3 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
+xm3_degeneration_3 vdd m3_source_3 vss rppd w=0.5u l=192.0u
+xm4_1 ibn vg m4_source_1 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
+xm4_degeneration_1 vdd m4_source_1 vss rppd w=0.5u l=192.0u
 
 * Q1, 16 units, separate instances for their own mismatch draws
 * Each npn13G2 is a diode with base and collector on the anode and the emitter on vss.
