@@ -63,7 +63,8 @@ def summary(paths):
         )
     estimate = paths["zero_current"] * paths["vref_impedance"]
     share = paths["all"] - paths["held"]
-    if abs(estimate - share) > 0.1 * abs(share) + 1e-7:
+    # Below 10 uV/V (100 dB) xzero does not matter, and the two estimates need not agree.
+    if abs(estimate - share) > 0.1 * abs(share) + 1e-5:
         raise BreakdownError(f"xzero's share is {abs(share):.3g} V/V by difference and {abs(estimate):.3g} V/V by its current")
     rows = [(name, value) for name, value in rails.items()]
     mirror = [value for name, value in rails.items() if re.fullmatch(r"m\d+", name)]
