@@ -28,7 +28,7 @@ xwire_va_tap va_tap 0 cparasitic c=15f
 xload vref 0 cap_cmim w=36.5u l=36.5u
 
 * locked-state guess, as benches/nodeset.spice gives it for the top level
-.nodeset v(vg)={vdd-0.72} v(va)=0.6 v(vb)=0.6 v(vref)=0.6 v(ibn)=0.25
+.nodeset v(vg)={vdd-0.7} v(va)=0.6 v(vb)=0.6 v(vref)=0.6 v(ibn)=0.25
 .nodeset v(xopamp.first)={vdd-0.47} v(xopamp.mirror)={vdd-0.47} v(xopamp.tail)=0.37
 .nodeset v(xopamp.sink_gate)=0.25
 .nodeset v(xstartup.ready)={vdd} v(xstartup.kick_gate)=0 v(xstartup.release)={vdd} v(xstartup.detect)=0

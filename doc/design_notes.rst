@@ -188,3 +188,43 @@ First cut, PSRR at 1 kHz
    (1.0 mV/V), the op-amp's own rail (-1.3 mV/V) and the start-up rail (0.1 mV/V). The op-amp's
    rail and the mirror rows each carry about 13.5 mV/V in quadrature, the loop's error at 1 kHz,
    which cancels between them. At fast_hot the figure is 42.1 dB with 4.3 mV/V from xzero.
+
+Noise fix
+   The mirror units are 8 / 8 um with 192 um of rppd degeneration (about 100 kohm, 150 mV) in place
+   of 4 / 8 um with 96 um. The wider unit runs nearer weak inversion, so the gate voltage stays within
+   21 mV of the first cut's at every corner and the start-up's sense copy sees the same VSG, while
+   the degeneration lowers gm and the doubled area lowers flicker. On a unit bench at 1.5 uA the
+   unit's noise current falls to 0.6 of its power at 10 kHz and 0.3 at 10 Hz. noise_10k falls from
+   421 to 383 nV/rtHz at fast_hot and from 446 to 405 at ff_wcs (schematic), which misses the
+   360 target and, at ff_wcs, the 400 limit.
+
+   A degenerated op-amp load was weighed and not taken, because within the 0.53 V of load headroom
+   at slow_cold the resistor's own noise is about that of a MOS load.
+
+   An op-amp tail of four bias units, with loads twice as wide and a 16 pF Miller capacitor, gave 355
+   at fast_hot and 376 at ff_wcs for 3 uA more (20.0 uA at tt). It is not taken, because the start-up
+   then never releases at fast_hot: after the 10 us ramp the idle run ends with vref at 0.807 V, 61.5
+   uA from the supply and 20 uA injected by the start-up. With the first cut's op-amp the same core
+   locks there (0.5991 V, 18.5 uA). The four-unit tail also made the small-signal benches' operating
+   point depend on the vg guess within 10 mV at slow_cold and ss_bcs.
+
+   A 1:1 mirror (four units each for M1, M2 and M3 at 1.15 uA, R1 43 and R2 353 units) with that tail
+   gave 352 nV/rtHz at ff_wcs, with the same operating-point trouble. It is not taken either.
+
+Sink-bias filter
+   The filter's capacitor is 86 x 86 um (about 11 pF). Its corner, measured on the kit's rppd and
+   cap_cmim alone, is 14.6 kHz at tt and 11.9 to 17.7 kHz over the corners and crossings. Against the
+   loop crossovers (145 to 207 kHz) the least ratio is 10.6 at fast_low.
+
+Supply rejection
+   The design above keeps the first cut's paths. With xzero's gate held at DC, ff_wcs gives 49.3 dB.
+   At fast_low (ff, 1.08 V, 85 C, bcs) xzero plays no part, and the 40.6 dB there comes from the
+   mirror's drain-voltage gap, M3 against M1 and M2 (9.9 mV/V in phase with vref, 14.3 mV/V in all),
+   less 0.9 mV/V from the op-amp's rail. The 43 dB target is missed there, at fast_hot (41.7 dB, 4.3
+   mV/V of it from xzero in the first cut) and at ff_wcs (40.5 dB).
+
+Low-frequency noise
+   At fast_hot the density is now 4.95 uV/rtHz at 10 Hz and 15.6 uV/rtHz at 1 Hz, all of it flicker,
+   against 6.83 and 21.6 in the first cut. The op-amp now carries 62 % of that power (loads 43 %, pair
+   19 %) and the mirror 37 % (M2 27 %, M3 7 %, M1 4 %), so the chopped op-amp is the next step for the
+   0.1 to 10 Hz band.

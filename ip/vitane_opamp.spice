@@ -4,10 +4,8 @@
 
 * mirror ibn into the tail
 xbias ibn ibn vss vss sg13_lv_nmos w=8u l=8u ng=1 $ gm/ID 16 at L 8u, tt table, vdsat 0.16 V, long for output resistance
-xtail_a tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1 $ four bias units, 4 x ibn, which halves the thermal input noise
+xtail_a tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1 $ tail is two bias units, 2 x ibn
 xtail_b tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1
-xtail_c tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1
-xtail_d tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1
 
 * sense the inputs
 xinput_p first inp tail vss sg13_lv_nmos w=40u l=8u ng=8 $ gm/ID 24 at L 8u, tt table (20.5 ff), 320 um2 for offset
@@ -15,26 +13,25 @@ xinput_n mirror inn tail vss sg13_lv_nmos w=40u l=8u ng=8
 
 * load the pair
 * Keep the load at gm/ID 12.5 rather than lower, because its VSG of 0.53 V at ss and -20 C is all that
-* leaves the pair 0.15 V of drain-source voltage with the inputs at 0.69 V and vdd at 1.08 V. A degenerated
-* load saves little, because the resistor's own noise is about that of a MOS load at the same headroom.
-xload_n mirror mirror vdd vdd sg13_lv_pmos w=32u l=8u ng=4 $ gm/ID 12.5 at L 8u, tt table, twice the W for twice the current
-xload_p first mirror vdd vdd sg13_lv_pmos w=32u l=8u ng=4
+* leaves the pair 0.15 V of drain-source voltage with the inputs at 0.69 V and vdd at 1.08 V.
+xload_n mirror mirror vdd vdd sg13_lv_pmos w=16u l=8u ng=2 $ gm/ID 12.5 at L 8u, tt table, area bounded by the mirror pole
+xload_p first mirror vdd vdd sg13_lv_pmos w=16u l=8u ng=2
 
 * drive out
-* The driver has the load's current per unit W/L (ibn in 2 squares against 2 ibn in 4), so first sits at
-* the mirror voltage at every corner and the pair's poor output resistance adds no systematic offset.
+* The driver has the load's W/L and current, so first sits at the mirror voltage at every corner and
+* the pair's poor output resistance adds no systematic offset.
 xdrive out first vdd vdd sg13_lv_pmos w=8u l=4u ng=1 $ gm/ID 12.3 at L 4u, tt table, small gate on first
 xsink out sink_gate vss vss sg13_lv_nmos w=8u l=8u ng=1 $ one bias unit, 1 x ibn, saturated down to out 0.30 V
 
 * filter the sink bias
 * Filter the sink's gate, because the core's M4 sets ibn from out and an unfiltered copy gives out a negative
 * conductance near gm4. The corner is 12 to 18 kHz over the corners and crossings, at least ten times below
-* the loop's crossover (the least ratio, 10.8, is at ff, 1.08 V, 85 C with bcs passives).
+* the loop's crossover (the least ratio, 10.6, is at ff, 1.08 V, 85 C with bcs passives).
 xfilter_r ibn sink_gate vss rppd w=0.5u l=1923u $ about 0.98 Mohm
 xfilter_c sink_gate vss cap_cmim w=86u l=86u $ about 11 pF
 
 * compensate
 xnull first miller vss rppd w=0.5u l=123u $ about 64 kohm, zero near the second pole gm6 / C_out
-xmiller miller out cap_cmim w=104u l=104u $ about 16 pF, grown with the pair current to hold the loop crossover
+xmiller miller out cap_cmim w=82u l=82u $ about 10 pF, unity gain near 0.6 MHz at tt
 
 .ends vitane_opamp

@@ -128,7 +128,7 @@ def probe_deck(run_text, frequency):
 
 def run(config, corner, frequency, out):
     """Noise bench at the corner through signoff, then the probe deck in its folder."""
-    print(f"noise breakdown: {config} at {corner}, {frequency} Hz")
+    print(f"noise breakdown: {config} at {corner}, {frequency} Hz", flush=True)
     subprocess.run(
         ["signoff", "sim", config, "noise", "--corner", corner, "--out", str(out)], cwd=ROOT)
     folder = out / "spec" / "noise" / corner

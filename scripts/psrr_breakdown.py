@@ -178,7 +178,7 @@ def probe_deck(cells, run_text):
 
 def run(config, corner, out):
     """Supply bench at the corner through signoff, then the probe deck in its folder."""
-    print(f"supply breakdown: {config} at {corner}")
+    print(f"supply breakdown: {config} at {corner}", flush=True)
     subprocess.run(["signoff", "sim", config, "psrr", "--corner", corner, "--out", str(out)], cwd=ROOT)
     folder = out / "spec" / "psrr" / corner
     # A missed row makes signoff exit nonzero, so only a missing deck stops the breakdown.
