@@ -212,9 +212,12 @@ Noise fix
    gave 352 nV/rtHz at ff_wcs, with the same operating-point trouble. It is not taken either.
 
 Sink-bias filter
-   The filter's capacitor is 86 x 86 um (about 11 pF). Its corner, measured on the kit's rppd and
-   cap_cmim alone, is 14.6 kHz at tt and 11.9 to 17.7 kHz over the corners and crossings. Against the
-   loop crossovers (145 to 207 kHz) the least ratio is 10.6 at fast_low.
+   The filter stays at 0.98 Mohm and 5 pF. Its corner, measured on the kit's rppd and cap_cmim alone,
+   is 32 kHz at tt and 26 to 40 kHz over the corners and crossings, so it sits only 4.8 (fast_hot) to
+   7.7 (slow_cold) times below the loop crossovers of 141 to 204 kHz, not ten. An 11 pF capacitor
+   (86 x 86 um, 12 to 18 kHz, ratio 10.6 or more) met the ratio, but the idle run at tt then stopped
+   with 'timestep too small' at the start-up's kick edge at 9.4 us, where the 5 pF filter locks. The
+   margins are 75 to 87 degrees with the 5 pF filter.
 
 Supply rejection
    The design above keeps the first cut's paths. With xzero's gate held at DC, ff_wcs gives 49.3 dB.
@@ -225,6 +228,7 @@ Supply rejection
 
 Low-frequency noise
    At fast_hot the density is now 4.95 uV/rtHz at 10 Hz and 15.6 uV/rtHz at 1 Hz, all of it flicker,
-   against 6.83 and 21.6 in the first cut. The op-amp now carries 62 % of that power (loads 43 %, pair
+   against 6.83 and 21.6 in the first cut (``python3 scripts/noise_breakdown.py --corner fast_hot
+   --frequency 10``, schematic, with the 11 pF filter, which does not move it). The op-amp now carries 62 % of that power (loads 43 %, pair
    19 %) and the mirror 37 % (M2 27 %, M3 7 %, M1 4 %), so the chopped op-amp is the next step for the
    0.1 to 10 Hz band.

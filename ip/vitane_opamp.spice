@@ -25,10 +25,11 @@ xsink out sink_gate vss vss sg13_lv_nmos w=8u l=8u ng=1 $ one bias unit, 1 x ibn
 
 * filter the sink bias
 * Filter the sink's gate, because the core's M4 sets ibn from out and an unfiltered copy gives out a negative
-* conductance near gm4. The corner is 12 to 18 kHz over the corners and crossings, at least ten times below
-* the loop's crossover (the least ratio, 10.6, is at ff, 1.08 V, 85 C with bcs passives).
+* conductance near gm4. The corner is 26 to 40 kHz over the corners and crossings, only 4.8 to 7.7 times
+* below the loop's crossover (least at ff, 1.32 V, 85 C with bcs passives). An 11 pF capacitor that reaches
+* ten times stopped the idle run at tt with 'timestep too small' at the start-up's kick edge.
 xfilter_r ibn sink_gate vss rppd w=0.5u l=1923u $ about 0.98 Mohm
-xfilter_c sink_gate vss cap_cmim w=86u l=86u $ about 11 pF
+xfilter_c sink_gate vss cap_cmim w=58u l=58u $ about 5 pF
 
 * compensate
 xnull first miller vss rppd w=0.5u l=123u $ about 64 kohm, zero near the second pole gm6 / C_out
