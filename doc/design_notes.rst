@@ -232,3 +232,21 @@ Low-frequency noise
    --frequency 10``, schematic, with the 11 pF filter, which does not move it). The op-amp now carries 62 % of that power (loads 43 %, pair
    19 %) and the mirror 37 % (M2 27 %, M3 7 %, M1 4 %), so the chopped op-amp is the next step for the
    0.1 to 10 Hz band.
+
+Figures of this revision
+   Schematic, ``signoff sim signoff/vitane.toml BENCH --corner C`` and the same with
+   signoff/vitane_crossings.toml for the crossings. Drift at the crossings was not finished.
+
+   ========= ========= ======== ====== ======== ======= =======
+   corner    noise_10k psrr_1k  margin drift    vref    idd
+   \         nV/rtHz   dB       deg    ppm/C    V       uA
+   ========= ========= ======== ====== ======== ======= =======
+   tt        355       51.0     81     20.1     0.6007  16.9
+   slow_cold 331       48.3     87     27.0     0.6027  15.6
+   fast_hot  383       41.7     76     13.9     0.5991  18.5
+   ff_wcs    407       40.5     84     not run  0.6059  15.9
+   ss_bcs    312       50.1     stop   not run  0.5980  18.0
+   fast_low  383       40.6     75     not run  0.5978  18.3
+   ========= ========= ======== ====== ======== ======= =======
+
+   At ss_bcs the loop bench's operating point does not converge from its guess.
