@@ -235,7 +235,7 @@ Low-frequency noise
 
 Figures of this revision
    Schematic, ``signoff sim signoff/vitane.toml BENCH --corner C`` and the same with
-   signoff/vitane_crossings.toml for the crossings. Drift at the crossings was not finished.
+   signoff/vitane_crossings.toml for the crossings.
 
    ========= ========= ======== ====== ======== ======= =======
    corner    noise_10k psrr_1k  margin drift    vref    idd
@@ -244,9 +244,10 @@ Figures of this revision
    tt        355       51.0     81     20.1     0.6007  16.9
    slow_cold 331       48.3     87     27.0     0.6027  15.6
    fast_hot  383       41.7     76     13.9     0.5991  18.5
-   ff_wcs    407       40.5     84     not run  0.6059  15.9
-   ss_bcs    312       50.1     stop   not run  0.5980  18.0
-   fast_low  383       40.6     75     not run  0.5978  18.3
+   ff_wcs    407       40.5     84     45.3     0.6059  15.9
+   ss_bcs    312       50.1     stop   stop     0.5980  18.0
+   fast_low  383       40.6     75     6.0      0.5978  18.3
    ========= ========= ======== ====== ======== ======= =======
 
-   At ss_bcs the loop bench's operating point does not converge from its guess.
+   At ss_bcs the loop and drift benches' operating points do not converge from their guess (stopped
+   after 2 minutes in gmin and source stepping).
