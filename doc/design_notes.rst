@@ -220,7 +220,8 @@ Sink-bias filter
    margins are 75 to 87 degrees with the 5 pF filter.
 
 Supply rejection
-   The design above keeps the first cut's paths. With xzero's gate held at DC, ff_wcs gives 49.3 dB.
+   The design above keeps the first cut's paths. With xzero's gate held at DC, ff_wcs gives 49.2 dB and
+   fast_hot 49.6 dB.
    At fast_low (ff, 1.08 V, 85 C, bcs) xzero plays no part, and the 40.6 dB there comes from the
    mirror's drain-voltage gap, M3 against M1 and M2 (9.9 mV/V in phase with vref, 14.3 mV/V in all),
    less 0.9 mV/V from the op-amp's rail. The 43 dB target is missed there, at fast_hot (41.7 dB, 4.3
