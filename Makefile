@@ -67,7 +67,7 @@ mismatch-200: layout
 # the 10 ms start-up at slow_cold over 40 mismatch seeds
 SEEDS := signoff sim records/startup_seeds.toml startup --corner slow_cold --at ramp_us=10000 --at temp=-20 --samples 40
 startup-seeds: layout
-	$(SEEDS) -j 2 --out build/records/startup_seeds || true
+	$(SEEDS) -j 3 --out build/records/startup_seeds || true
 	$(RECORD) collect build/records/startup_seeds startup records/startup_seeds.csv --view extracted --command "$(SEEDS)"
 	$(RECORD) spread records/startup_seeds.csv settle_us
 

@@ -104,9 +104,12 @@ Kick against the op-amp (three attempts)
    small-signal bench at slow_cold failed its window.
    The third attempt, a follower that lifts va, the op-amp's inverting input, during the kick, left
    no operating point at slow_cold at all and was dropped.
-   The kick is now two 1 / 0.5 um devices in series, W/L near 1, on the first cut's release. The
-   operating point converges to lock at every corner, and the 10 us ramps pass at tt, 85 C, where the
-   first stack stopped.
+   A stack of W/L near 1 (two 1 / 0.5 um) ended that state at slow_cold, but at fast_hot the
+   op-amp held vg at 0.13 to 0.27 V against it, wound up, and threw vg to the rail at each
+   release, so the block cycled between kick and release with a period near 25 us.
+   The kick is now two 2 / 0.13 um in series, half the first cut's width. The operating point
+   converges to lock at every corner, the block locks within 60 us at every corner and crossing on
+   the 10 us ramp, and tt, 85 C, where the first stack stopped at its edge, now passes.
 
 Release at a low rail (not solved)
    On the 10 ms ramp at -20 C the comparator releases while the rail is still below about 0.9 V,

@@ -85,12 +85,13 @@ xrelease_n_top release kick_gate release_mid vss_startup sg13_lv_nmos w=0.3u l=0
 xrelease_n_bottom release_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
 
 * kick
-* Two 1 / 0.5 um in series, W/L near 1, hold vg against the op-amp's 8 / 4 um output PMOS in
-* the false state with the diodes off, where the op-amp is biased. A 2 uA kick left that state
-* stable at slow_cold. The first cut's 4 / 0.13 um stack drove vg so hard that ngspice stopped at
-* its edge at tt, 85 C. While the kick is on, vref follows the rail, up to about 1.07 V at
-* fast_hot on the 10 us ramp.
-xkick_top vg kick_gate kick_mid vss_startup sg13_lv_nmos w=1u l=0.5u
-xkick_bottom kick_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=1u l=0.5u
+* Two 2 / 0.13 um in series, half the first cut's width, hold vg against the op-amp's 8 / 4 um
+* output PMOS in the false state with the diodes off, where the op-amp is biased. A 2 uA kick left
+* that state stable at slow_cold, and a stack of W/L near 1 let the op-amp win at fast_hot, where
+* the block cycled between kick and release. The first cut's 4 / 0.13 um stack drove vg so hard
+* that ngspice stopped at its edge at tt, 85 C. While the kick is on, vref follows the rail, up to
+* about 1.17 V at fast_hot on the 10 us ramp.
+xkick_top vg kick_gate kick_mid vss_startup sg13_lv_nmos w=2u l=0.13u
+xkick_bottom kick_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=2u l=0.13u
 
 .ends vitane_startup
