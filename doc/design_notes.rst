@@ -91,7 +91,7 @@ Zero-current detector on at lock
    a 0.15 / 16 um limiter that keeps it from kicking again on the dip of vref after a release. The
    margin below is the model's threshold less VGS at lock, from the idle bench.
 
-Kick against the op-amp (three attempts)
+Kick against the op-amp (four attempts)
    The first kick was a 4 / 0.13 um stack that sinks about 1 mA. It held vg at 2 mV, so vref
    followed the rail while it was on (1.15 V for 8.9 us at fast_hot), and ngspice stopped at its
    edge at tt, 85 C on the 10 us ramp and in 8 of 40 idle mismatch samples.
@@ -117,7 +117,7 @@ Release at a low rail (not solved)
    the release waits until the rail clears va by a PMOS threshold, and that condition is too soft in
    the cold. The core falls back, the start-up kicks again, and ngspice stops with 'timestep too
    small' blamed on a Q2 unit as the core's current collapses at the next release. Every kick tried
-   (1 mA, 2 uA with a soft gate, W/L near 1 and near 0.5) stops this way at tt, slow_cold and
+   (1 mA, 2 uA with a soft gate, W/L near 1 and near 0.5, two 2 / 0.13 um) stops this way at tt, slow_cold and
    fast_hot, between a 0.36 V and a 0.92 V rail. The release needs a rail condition that holds the
    kick until the loop can lock, about 0.95 V as the first review asked. No simulator setting was
    changed to hide the stop.
