@@ -129,7 +129,7 @@ Review of the first cut
 
 The first whole circuit was read block by block, its failing start-up waveforms node by node and its
 noise at fast_hot device by device, and three short runs were made from the specification and the
-plan alone. The fixes below are in the design as it stands.
+plan alone. The fixes below are in the design as it stands, and two of the findings stay open.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,11 @@ plan alone. The fixes below are in the design as it stands.
        the kick began to let go of vg. The same stop ended 8 of 40 mismatch samples. The 1 mA kick
        held vref at the rail, up to 1.15 V for 8.9 us at fast_hot.
      - serious
-     - FIX11
+     - Not closed. The kick is now two 2 / 0.13 um in series, half the first cut's width, which ended
+       the stop at tt, 85 C and still beats the op-amp in the false state with the diodes off (a
+       2 uA kick did not, and W/L near 1 cycled at fast_hot). On the 10 ms ramp at -20 C the release
+       still comes below a 0.9 V rail and ngspice stops as the core falls back. A rail condition that
+       holds the kick until about 0.95 V is the next step.
      - rows settle_ramp_10ms (6 of 6 runs) and vref_sigma (40 of 40 samples), the recorded 40-seed
        10 ms start-up at slow_cold (``make startup-seeds``) and the recorded rail dips
        (``make dips``)
@@ -155,21 +159,25 @@ plan alone. The fixes below are in the design as it stands.
        0.158 V threshold and it carried 1.3 nA into vref. At ff, 1.32 V, 85 C with wcs passives PSRR
        at 1 kHz was 39.65 dB.
      - serious
-     - FIX12
+     - The detector is 0.15 / 0.13 um under a 0.15 / 16 um limiter. The short channel's halo raises
+       its threshold to 0.40 V at fast_hot, so it sits at least 0.3 V below threshold at lock.
      - row psrr_1k at every corner, and at the ff_wcs crossing in signoff/vitane_crossings.toml
    * - 13
      - noise_10k was 421 nV/rtHz at fast_hot and 446 at the ff_wcs crossing. Flicker was 26 % of
        the power at 10 kHz, two thirds of it in the core mirror, so op-amp current alone reached
        about 388.
      - serious
-     - FIX13
+     - Mirror units are 8 / 8 um over 192 um of rppd degeneration, which cut M2's flicker. A
+       four-unit op-amp tail reached 379 at ff_wcs but left the start-up cycling at fast_hot, and was
+       dropped. The ff_wcs crossing stays above 400.
      - row noise_10k at every corner and at the crossings. The design notes list each .noise
        contribution at fast_hot.
    * - 14
      - startup_inject was ground current less supply current, a net in which 1.87 nA out of vg and
        1.33 nA into vref cancelled to 0.16 nA.
      - moderate
-     - FIX14
+     - The idle bench wires the blocks apart with a 0 V meter on each of vg, vref, va and va_tap and
+       prints the sum of the four magnitudes.
      - row startup_inject
    * - 15
      - The 10 ms runs ended mid-ramp. At fast_hot the run stopped at 8.58 ms with the rail at
@@ -181,19 +189,22 @@ plan alone. The fixes below are in the design as it stands.
      - The sink-bias filter sat 6.8 to 8.1 times below the loop crossover, not the ten times its
        comment gave.
      - minor
-     - FIX16
+     - The ratio is stated. With the kit's bcs rppd and cap_cmim the filter sits 4.8 to 7.7 times below
+       the crossover, and the margins stay above 75 degrees. An 11 pF filter that met ten times made
+       the idle run stop at the first kick's edge.
      - row loop_phase_margin
    * - 17
      - Comments disagreed with devices: the kick's comment named a 13/0.5 um output PMOS and a
        leakage under 1 nA, and xzero was called off at lock.
      - minor
      - The start-up's comments were rewritten with the new devices.
-     - FIX17
+     - reading of the start-up's netlist against its comments after the kick and detector changed
    * - 18
      - 216 nV/rtHz of flicker at 10 kHz extrapolates to about 300 uVpp from 0.1 to 10 Hz against
        the 150 uVpp stretch, two thirds of it from the core mirror.
      - moderate
-     - FIX18
+     - Wider mirror units lower the flicker at fast_hot from 21.6 to 15.6 uV/rtHz at 1 Hz
+       (schematic). The op-amp now carries 62 % of it, so the chopped op-amp is the next step.
      - stretch row noise_0p1_10hz from the model, pending with the model
    * - 19
      - The first-order equation with the simulated VBE gives 0.5942 V at tt against 0.6007 V from

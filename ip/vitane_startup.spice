@@ -3,9 +3,8 @@
 .subckt vitane_startup vdd_startup vss_startup vg vref va va_tap
 
 * core current sense, tail of the ratio comparator
-* 0.15 / 180 um in all, 1/600 of a 4 / 8 um core unit in W/L. It lacks the unit's 75 mV of
-* degeneration, so it carries about 4 nA at typical, 1/375 of the unit, at the unit's current
-* density (gm/ID near 8, as the unit at L 8u in the tt table).
+* 0.15 / 180 um in all, 1/1200 of an 8 / 8 um core unit in W/L and without the unit's 150 mV of
+* degeneration, so it carries a few nA. The whole start-up draws about 6 nA at tt after lock.
 * Keep the channel split into eight segments. A single 180 um channel in the quasi-static model
 * throws its gate charge onto the tail when vg steps, which drove the tail to -2 V in transient.
 xsense_1 sense_1 vg vdd_startup vdd_startup sg13_lv_pmos w=0.15u l=22.5u
@@ -90,7 +89,7 @@ xrelease_n_bottom release_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=0
 * that state stable at slow_cold, and a stack of W/L near 1 let the op-amp win at fast_hot, where
 * the block cycled between kick and release. The first cut's 4 / 0.13 um stack drove vg so hard
 * that ngspice stopped at its edge at tt, 85 C. While the kick is on, vref follows the rail, up to
-* about 1.17 V at fast_hot on the 10 us ramp.
+* about 1.19 V at ff, 85 C on the 10 us ramp.
 xkick_top vg kick_gate kick_mid vss_startup sg13_lv_nmos w=2u l=0.13u
 xkick_bottom kick_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=2u l=0.13u
 
