@@ -93,4 +93,19 @@ xrelease_n_bottom release_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=0
 xkick_top vg kick_gate kick_mid vss_startup sg13_lv_nmos w=2u l=0.13u
 xkick_bottom kick_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=2u l=0.13u
 
+* regeneration charge
+* Give each node inside the trigger, the release and the comparator's hold loop about 15 fF, so
+* that their regeneration is carried by charge and not by junctions alone. Without these, ngspice
+* stopped at the release's edge at tt, 85 C and in 2 of the first 10 mismatch samples.
+xcap_schmitt_p schmitt_p vdd_startup cap_cmim w=3u l=3u
+xcap_schmitt_n schmitt_n vss_startup cap_cmim w=3u l=3u
+xcap_slow slow vss_startup cap_cmim w=3u l=3u
+xcap_release release vss_startup cap_cmim w=3u l=3u
+xcap_release_mid release_mid vss_startup cap_cmim w=3u l=3u
+xcap_detect detect vss_startup cap_cmim w=3u l=3u
+xcap_hold_1 hold_1 vss_startup cap_cmim w=3u l=3u
+xcap_hold_2 hold_2 vss_startup cap_cmim w=3u l=3u
+xcap_gain_mid gain_mid vss_startup cap_cmim w=3u l=3u
+xcap_kick_mid kick_mid vss_startup cap_cmim w=3u l=3u
+
 .ends vitane_startup
