@@ -258,7 +258,7 @@ rppd array        26 rows of 0.5 x 1 um units at 0.8 x 2.2 um: 35 column pairs, 
                   proportion to each resistor's units (R1, R2A, R2B, R3 and the five trim
                   segments), two dummy columns at each end and a dummy row above and below.
 rsil sections     the rsil part of each resistor, cut into equal segments under 55 um
-PMOS mirror       m1 m2 m3 m3 m4 m3 m2 m1 between two dummies in one well, with the 96 um
+PMOS mirror       m1 m2 m3 m3 m4 m3 m2 m1 between two dummies in one well, with the 192 um
                   degeneration resistors in rows below, dummies at both ends
 ================  ========================================================================
 
@@ -271,16 +271,16 @@ Three odd unit counts (m3 has 3, m4 has 1) can't all share one centroid in a row
 the array's centre exactly, M3's lies a sixth of a pitch to one side of it and M4's half a pitch to
 the other side.
 
-Results, from the extracted layout, `signoff run signoff/vitane_core.toml -j 2` (about 25 s):
+Results, from the extracted layout, `signoff run signoff/vitane_core.toml -j 1` (about 30 s):
 
 =========================  ==========================================================
 Item                       Result
 =========================  ==========================================================
-size                       361.8 x 123.4 um, 44,639 um2
+size                       457.8 x 123.4 um, 56,483 um2
 DRC (kit's KLayout deck)   0 errors; density and antenna rules not run
 LVS (Magic and Netgen)     match, 13 ports, 2,195 devices before merging
-wiring                     2,089 fF kept of Magic's 2,818 fF (layout/extracted.py)
-mirror_ratio               7.976 (slow_cold) to 7.992 (fast_hot), limit 7.92 to 8.08
+wiring                     2,553 fF kept of Magic's 3,285 fF (layout/extracted.py)
+mirror_ratio               7.981 (slow_cold) to 7.991, limit 7.92 to 8.08
 layout/rules.py            0 violations, farthest N+ 1.73 um from a tie
 =========================  ==========================================================
 
@@ -292,8 +292,8 @@ within 1 %, because the M3 to M1 ratio sets VREF directly and a 1 % error is 6 m
 wire resistance.
 
 signoff/vitane.toml simulates the same extracted core in every bench, and ip/vitane.spice and the
-loop bench no longer carry the core's estimated wire loads; the extracted core puts 153 fF on vg
-against the 40 fF estimate. The idle bench at tt (`signoff sim signoff/vitane.toml idle --corner
+loop bench no longer carry the core's estimated wire loads. With the first cut's sizes the extracted
+core put 153 fF on vg against the 40 fF estimate, and the idle bench at tt (`signoff sim signoff/vitane.toml idle --corner
 tt`) gives 0.60069 V and 16.91 uA on the extracted core against 0.60072 V and 16.91 uA on the
 schematic, and takes about 70 s a run against 30 s. On the extracted core at tt, noise_10k is
 396.4 nV/rtHz and the loop crosses over at 243 kHz with 83.2 degrees of margin. Without the wire
@@ -333,8 +333,8 @@ Solver stall on the extracted core
    Magic's netlist holds 12,600 capacitors, most of them couplings of a few aF between resistor
    units. With them ngspice's default solver did not finish the core's operating point in 5
    minutes, while without capacitors it took 1.8 s. layout/extracted.py leaves out every
-   capacitor under 1 fF, and the operating point takes 1.7 s. That keeps 74 % of the capacitance
-   and at least 95 % on every port net (vg 153 of 158 fF). An idle run at tt took 68 s at 1 fF,
+   capacitor under 1 fF, and the operating point takes 1.7 s. With the first cut's sizes that kept 74 % of the
+   capacitance and at least 95 % on every port net (vg 153 of 158 fF), and 78 % with today's. An idle run at tt took 68 s at 1 fF,
    69 s with no capacitors and about twice as long at 0.1 fF. The script also leaves out the 648
    dummies whose terminals all lie on one net, as LVS does. signoff simulates that netlist in both
    configurations.
