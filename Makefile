@@ -1,6 +1,10 @@
 # Vitane
 
 PYTHON ?= python3
+
+# this machine's kit and KLayout Python, where the environment names none
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim gmid test layout rules check clean records trim-sweep mismatch-200 dips startup-seeds

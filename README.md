@@ -23,7 +23,7 @@ current reference, and it releases only once the rail clears va by a PMOS thresh
 ```
  vdd ─────┬──────────┬──────────┬──────────┐            vdd_startup ── vitane_startup ── vss_startup
          M1         M2         M3 (1.5x)  M4 (1/2)      M5 sense, ratio comparator vref : va_tap,
-  vg ─────┴──────────┴──────────┴──────────┴───┬──────  hold units, inverter chain, kick NMOS on vg
+  vg ─────┴──────────┴──────────┴──────────┴───┬──────  hold units, Schmitt trigger, kick NMOS on vg
           │va        │vb        │vref      ibn │
          Q1  R2A    R1   R2B   R3 main        vitane_opamp (inp = vb, inn = va, out = vg)
        (16x) tap    │     │     │             tail = 2 x ibn, second-stage sink = 1 x ibn
@@ -35,11 +35,11 @@ current reference, and it releases only once the rail clears va by a PMOS thresh
 
 | block | file | contents |
 |---|---|---|
-| vitane_core | ip/vitane_core.spice, typed out by ip/vitane_core.py | Q1, Q2, R1, R2A with the va_tap tap, R2B, R3 and five binary trim segments, M1 to M4 as eight degenerated 4/8 um PMOS units |
+| vitane_core | ip/vitane_core.spice, typed out by ip/vitane_core.py; drawn by layout/vitane_core.py | Q1, Q2, R1, R2A with the va_tap tap, R2B, R3 and five binary trim segments, M1 to M4 as eight 8/8 um PMOS units over 192 um of rppd degeneration |
 | vitane_opamp | ip/vitane_opamp.spice | NMOS pair 40/8 um over a PMOS mirror, PMOS second stage, bias diode fed by ibn, filtered sink bias, 10 pF Miller cap with a 64 kohm nulling resistor |
 | vitane_startup | ip/vitane_startup.spice | M5 sense, ratio comparator with switched hold units, rail gate, zero-current detector, Schmitt trigger, kick |
 | vitane_trim | ip/vitane_trim.spice | five NMOS switches across the trim segments |
-| vitane | ip/vitane.spice | top level, wiring and estimated wire loads only |
+| vitane | ip/vitane.spice | top level, wiring only |
 
 ## Ports
 
@@ -55,48 +55,33 @@ Vitane has no synthesised logic. The trim pins drive the switch gates directly, 
 specification's logic items (self-checking bench, reset test, OpenROAD flow and logic fault) have
 nothing to judge.
 
+## Layout
+
+The core is drawn by layout/vitane_core.py with gdstk: the 144 npn13G2 as a 12 by 12 array with Q1's
+16 in common centroid and a ring of dummies, the resistor units interleaved in one array with dummies
+at both ends, and the PMOS mirror units in common centroid between dummies. It measures 457.8 by
+123.4 um (56,483 um2). The op-amp, start-up and trim switches are not drawn yet and are simulated as
+schematics.
+
+![Vitane core layout](doc/vitane_core_layout.png)
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/vitane.toml` of the schematic (no layout is
-drawn yet), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V,
-85 C). None comes from the model or an extracted layout. The verdict of that run is SIGNOFF OPEN, so
-nothing is signed off yet.
-
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| vref_typical | 0.594 to 0.606 V | 0.6007 V | | | met |
-| vref_corners | 0.582 to 0.618 V | 0.6007 V | 0.6030 V | 0.5990 V | met |
-| settle_ramp_10us, -20 / 85 C | 100 us or less | 2.3 / 7.0 us | 5.7 / 7.6 us | 2.4 / 12.6 us | met |
-| settle_ramp_10ms, -20 / 85 C | 100 us or less | 0 / 0 us | stops / 0 us | stops / 0 us | pending, ngspice stops at two runs |
-| startup_draw, 85 C | 20 nA or less | 5.6 nA | 4.5 nA | 9.4 nA | met |
-| startup_inject, 85 C | 20 nA or less | 0.18 nA | 0.05 nA | 0.16 nA | met |
-| loop_phase_margin | 45 deg or more | 83.0 deg | 89.6 deg | 77.5 deg | met |
-| noise_10k | 400 nV/rtHz or less | 396 | 375 | 421 | pending, fast_hot over |
-| drift, -20 to 85 C | 60 ppm/C or less | 15.0 | 18.9 | 9.9 | met on the schematic, extracted pending |
-| drift_typical (stretch) | 25 ppm/C or less | 15.0 | | | met on the schematic |
-| vref_sigma, 40 seeds | 8 mV or less | 4.8 mV over 32 runs | | | pending, 8 runs stop |
-| psrr_1k | 40 dB or more | 51.2 dB | 47.2 dB | 42.1 dB | met on the schematic, extracted pending |
-| supply_current | 22 uA or less | 16.9 uA | 15.6 uA | 18.5 uA | met at tt |
-| model_agreement | 1.5 mV or less | | | | pending, no model yet |
-| noise_0p1_10hz (stretch) | 150 uVpp or less | | | | no model yet |
-
-Loop gain at 1 kHz is 47 dB at every corner. The rows that the specification states on the
-extracted core (noise, drift and PSRR) are judged on the schematic until the core is drawn, and the
-extracted configuration stands in signoff/pending. Every row not met, and every part not built yet
-(layout, model, datasheet, planted faults, recorded sweeps), is listed there with its reason.
+RESULTS
 
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in
-requirements.txt, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only
-a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in signoff/pending with its reason.
+You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module in $PYTHON_EXE,
+Magic and Netgen, Python 3, and the sign-off command `signoff`, which the project needs and does not
+contain. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
 | command | what it does |
 |---|---|
-| `make` | simulates the whole circuit at the typical corner and prints vref, supply current and settling time |
-| `make check` | builds the gm/ID tables from ngspice sweeps, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make` | installs the Python packages in requirements.txt, draws and extracts the core, and simulates the whole circuit at the typical corner (vref, supply current, settling) |
+| `make check` | the same set-up, then the gm/ID tables from ngspice sweeps, pytest, the core's layout and rule script, and `signoff run` on each configuration in signoff/ |
+| `make records` | the recorded runs below, too long for CI |
 
-`make check` is the test command that CI runs. The gm/ID tables land in build/gmid/ and are never
+`make check` is the test command that CI runs. Everything it builds lands in build/ and is never
 committed. The block benches benches/opamp_open_loop.sp and benches/resistor_drift.sp are run by hand
 while designing and are not part of the sign-off.
