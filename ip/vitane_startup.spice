@@ -84,28 +84,29 @@ xrelease_n_top release kick_gate release_mid vss_startup sg13_lv_nmos w=0.3u l=0
 xrelease_n_bottom release_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
 
 * kick
-* Two 2 / 0.13 um in series, half the first cut's width, hold vg against the op-amp's 8 / 4 um
+* Two 4 / 0.13 um in series, as in the first cut, hold vg against the op-amp's 8 / 4 um
 * output PMOS in the false state with the diodes off, where the op-amp is biased. A 2 uA kick left
 * that state stable at slow_cold, and a stack of W/L near 1 let the op-amp win at fast_hot, where
-* the block cycled between kick and release. The first cut's 4 / 0.13 um stack drove vg so hard
-* that ngspice stopped at its edge at tt, 85 C. While the kick is on, vref follows the rail, up to
-* about 1.19 V at ff, 85 C on the 10 us ramp.
-xkick_top vg kick_gate kick_mid vss_startup sg13_lv_nmos w=2u l=0.13u
-xkick_bottom kick_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=2u l=0.13u
+* the block cycled between kick and release. With bare trigger nodes this stack stopped ngspice at
+* its edge at tt, 85 C, which the gate capacitance below ended.
+* While the kick is on, vref follows the rail, up to about 0.8 V at fast_hot on the 10 us ramp.
+xkick_top vg kick_gate kick_mid vss_startup sg13_lv_nmos w=4u l=0.13u
+xkick_bottom kick_mid kick_gate vss_startup vss_startup sg13_lv_nmos w=4u l=0.13u
 
 * regeneration charge
-* Give each node inside the trigger, the release and the comparator's hold loop about 15 fF, so
-* that their regeneration is carried by charge and not by junctions alone. Without these, ngspice
-* stopped at the release's edge at tt, 85 C and in 2 of the first 10 mismatch samples.
-xcap_schmitt_p schmitt_p vdd_startup cap_cmim w=3u l=3u
-xcap_schmitt_n schmitt_n vss_startup cap_cmim w=3u l=3u
-xcap_slow slow vss_startup cap_cmim w=3u l=3u
-xcap_release release vss_startup cap_cmim w=3u l=3u
-xcap_release_mid release_mid vss_startup cap_cmim w=3u l=3u
-xcap_detect detect vss_startup cap_cmim w=3u l=3u
-xcap_hold_1 hold_1 vss_startup cap_cmim w=3u l=3u
-xcap_hold_2 hold_2 vss_startup cap_cmim w=3u l=3u
-xcap_gain_mid gain_mid vss_startup cap_cmim w=3u l=3u
-xcap_kick_mid kick_mid vss_startup cap_cmim w=3u l=3u
+* Give each node inside the trigger, the release and the comparator's hold loop about 10 fF of
+* MOS gate, so that their regeneration is carried by charge and not by junctions alone. Without
+* it ngspice stopped at the release's edge at tt, 85 C. cap_cmim here kept the operating point at
+* ss from converging. Each gate sits at the potential of its body's rail at lock, so none tunnels.
+xcap_schmitt_p vdd_startup schmitt_p vdd_startup vdd_startup sg13_lv_pmos w=1u l=1u
+xcap_release vdd_startup release vdd_startup vdd_startup sg13_lv_pmos w=1u l=1u
+xcap_schmitt_n vss_startup schmitt_n vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_slow vss_startup slow vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_release_mid vss_startup release_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_detect vss_startup detect vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_hold_1 vss_startup hold_1 vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_hold_2 vss_startup hold_2 vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_gain_mid vss_startup gain_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_kick_mid vss_startup kick_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 
 .ends vitane_startup
