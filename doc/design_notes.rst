@@ -106,10 +106,19 @@ Kick against the op-amp (four attempts)
    no operating point at slow_cold at all and was dropped.
    A stack of W/L near 1 (two 1 / 0.5 um) ended that state at slow_cold, but at fast_hot the
    op-amp held vg at 0.13 to 0.27 V against it, wound up, and threw vg to the rail at each
-   release, so the block cycled between kick and release with a period near 25 us.
-   The kick is now two 2 / 0.13 um in series, half the first cut's width. The operating point
-   converges to lock at every corner, the block locks within 60 us at every corner and crossing on
-   the 10 us ramp, and tt, 85 C, where the first stack stopped at its edge, now passes.
+   release, so the block cycled between kick and release with a period near 25 us. Two 2 / 0.13 um
+   locked everywhere at 60 us but cycled in some mismatch samples.
+   The kick is back to the first cut's two 4 / 0.13 um. What ended its stop at tt, 85 C was charge
+   on the trigger's, the release's and the hold loop's inner nodes, about 10 fF of MOS gate each.
+   cap_cmim there, 15 fF each, ended the stop as well but kept the operating point at ss from
+   converging, so every small-signal bench at slow_cold failed its window.
+
+Operating point of the drift bench at slow_cold (not solved)
+   With the gate capacitance in the start-up, the drift bench's first operating point at ss fails
+   gmin and source stepping and ngspice's transient fallback settles with the kick on and vref at
+   0.82 V, so drift at slow_cold is not measured. The noise, PSRR and loop benches at slow_cold,
+   whose deck is the same up to the analysis, converge. Without the gate capacitance the drift at
+   slow_cold is 26.9 ppm/C on the extracted core.
 
 Release at a low rail (not solved)
    On the 10 ms ramp at -20 C the comparator releases while the rail is still below about 0.9 V,
@@ -150,64 +159,13 @@ Injection measured as a net current
    final vref at a 1.13 V rail. It now runs to the end of the ramp plus 400 us.
 
 Start-up figures
-   All from the schematic, at the commit that adds this entry. Idle figures come from
-   ``signoff sim signoff/vitane.toml idle --samples 0`` (10 us ramp, read at 350 to 400 us), the
-   crossings from the same bench with the crossings configuration, and the margin is the model's
-   threshold of the zero-current detector less its VGS at lock.
-
-   =====================  ========  =========  ===========  ========  =========  =========
-   corner                 vref (V)  draw (nA)  inject (nA)  VGS (V)   Vth (V)    margin (V)
-   =====================  ========  =========  ===========  ========  =========  =========
-   tt, 27 C               0.6007    6.00       0.18         -0.099    0.507      0.606
-   tt, 85 C               0.6010    5.66       0.19         -0.091    0.482      0.573
-   slow_cold, -20 C       0.6030    5.10       0.08         -0.001    0.575      0.575
-   slow_cold, 85 C        0.6042    4.55       0.09         -0.168    0.551      0.719
-   fast_hot, 85 C         0.5988    8.28       0.36         +0.074    0.404      0.330
-   ff_wcs, 85 C           0.6056    7.72       0.35         +0.086    0.404      0.318
-   fast_low, 85 C         0.5975    7.77       0.18         -0.165    0.404      0.569
-   ss_bcs, -20 C          stop      n/a        n/a          n/a       n/a        n/a
-   =====================  ========  =========  ===========  ========  =========  =========
-
-   Start-up figures come from ``signoff sim signoff/vitane.toml startup --corner
-   tt,slow_cold,fast_hot --at ramp_us=10,10000`` and, for fast_low, the crossings configuration.
-   Settling counts from the source crossing 1.08 V. Peaks are over the whole run, the supply current
-   summed over both rails.
-
-   =======================  ============  ===========  ==============  ================
-   run                      ramp          settle (us)  peak vref (V)   peak supply (uA)
-   =======================  ============  ===========  ==============  ================
-   tt, -20 C                10 us         15.6         0.622           41.4
-   tt, 85 C                 10 us         16.2         0.661           36.5
-   slow_cold, -20 C         10 us         29.0         0.614           28.1
-   slow_cold, 85 C          10 us         26.7         0.611           24.0
-   fast_hot, -20 C          10 us         11.6         0.656           61.6
-   fast_hot, 85 C           10 us         12.7         0.732           58.0
-   fast_low                 10 us         12.7         0.726           34.4
-   tt, -20 C                10 ms         stop         n/a             n/a
-   tt, 85 C                 10 ms         0            0.601           16.9
-   slow_cold, -20 C         10 ms         stop         n/a             n/a
-   slow_cold, 85 C          10 ms         0            0.604           15.6
-   fast_hot, -20 C          10 ms         stop         n/a             n/a
-   fast_hot, 85 C           10 ms         0            0.599           18.5
-   =======================  ============  ===========  ==============  ================
-
-   The ss_bcs idle run stopped at 35.6 us, at the release. The three 10 ms runs at -20 C stopped
-   at 4.84 ms (tt, 0.58 V rail), 7.08 ms (slow_cold, 0.76 V) and 5.54 ms (fast_hot, 0.73 V).
-   On the 10 ms ramps that finish, the core locks before the rail reaches 1.08 V, so the peaks are
-   the locked values. Mismatch at tt over 40 fixed seeds
-   (``signoff sim signoff/vitane.toml idle --corner tt --samples 40``): 33 runs finish, with a vref
-   sigma of 5.66 mV (0.5901 to 0.6166 V), and 7 stop at the release, so vref_sigma is not met.
-
-Rail dips
-   ``make dips`` drops both rails, through the start-up bench's 10 ohm, to 0.9, 0.5 or 0 V for
-   10 or 100 us with 1 us edges, 300 us after a 10 us ramp, and writes records/dips.csv. Recovery
-   counts from the rail's return through 1.08 V until vref stays within 1 % of its final value. Of
-   18 runs, 15 recover in 16.2 us or less and return to the value before the dip within 1 uV. A dip
-   to 0.9 V never disturbs the reference beyond 1 % (0 to 1.1 us). Three runs stop with 'timestep
-   too small' on the restart: tt and slow_cold after 100 us at 0 V, and fast_hot after 10 us at
-   0.5 V. They are the release's stop above and stay unmet.
-
-
+   The figures of the design as it stands are in the README's Results, from one ``.ci/run`` on a
+   fresh clone (extracted core, other blocks as schematics). At lock the zero-current detector sits
+   0.61 V (tt), 0.58 V (slow_cold), 0.32 V (fast_hot), 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V
+   (fast_low) below its threshold, against 0.084 V at fast_hot in the first cut. The start-up injects
+   at most 1.78 nA (ff_wcs) summed over its four core pins. In the idle mismatch run at tt, 32 of 40
+   samples lock, 5 stop near 12 us at the release and 3 keep cycling until signoff's 30-minute
+   limit.
 
 Benches
 -------

@@ -86,7 +86,7 @@ First review
      - minor
      - +48 mV at 00000 to -45 mV at 11111, and the sum of on-resistances at 11111 below 10 % of
        an LSB segment.
-     - the 32-code trim sweep, later
+     - the 32-code trim sweep, recorded in records/trim_summary.csv (``make trim-sweep``)
 
 Second review
 -------------
@@ -121,8 +121,8 @@ Second review
      - serious
      - The drawn core gets a configuration of kind analog that holds these rows on the extracted
        netlist, with DRC and LVS.
-     - later, with the layout. Until then the rows are judged on the schematic and are listed as
-       pending.
+     - signoff/vitane_core.toml (DRC, LVS, extraction, mirror_ratio), and the core's layout key
+       in signoff/vitane.toml, so that every row there is judged on the extracted core
 
 Review of the first cut
 -----------------------
@@ -146,11 +146,12 @@ plan alone. The fixes below are in the design as it stands, and two of the findi
        the kick began to let go of vg. The same stop ended 8 of 40 mismatch samples. The 1 mA kick
        held vref at the rail, up to 1.15 V for 8.9 us at fast_hot.
      - serious
-     - Not closed. The kick is now two 2 / 0.13 um in series, half the first cut's width, which ended
-       the stop at tt, 85 C and still beats the op-amp in the false state with the diodes off (a
-       2 uA kick did not, and W/L near 1 cycled at fast_hot). On the 10 ms ramp at -20 C the release
-       still comes below a 0.9 V rail and ngspice stops as the core falls back. A rail condition that
-       holds the kick until about 0.95 V is the next step.
+     - Not closed. The trigger's, the release's and the hold loop's inner nodes carry about 10 fF
+       of MOS gate each, which ended the stop at tt, 85 C. Weaker kicks were tried and dropped: 2 uA
+       left the false state with the diodes off stable at slow_cold, and W/L near 1 cycled at
+       fast_hot. On the 10 ms ramp at -20 C the release still comes below a 0.9 V rail and ngspice
+       stops as the core falls back. A rail condition that holds the kick until about 0.95 V is the
+       next step.
      - rows settle_ramp_10ms (6 of 6 runs) and vref_sigma (40 of 40 samples), the recorded 40-seed
        10 ms start-up at slow_cold (``make startup-seeds``) and the recorded rail dips
        (``make dips``)

@@ -67,7 +67,90 @@ schematics.
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` (that is, `make check`) on a fresh clone of
+this revision, on 2026-12-25. The core is simulated as its extracted layout (Magic's netlist,
+capacitance only, written by layout/extracted.py) and the op-amp, start-up and trim switches as
+schematics, so the view of every row is "extracted core". None comes from the model. The verdict of
+that run is SIGNOFF OPEN, so nothing is signed off. The locked corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| vref_typical | 0.594 to 0.606 V | 0.6007 V | | | met |
+| vref_corners | 0.582 to 0.618 V | 0.6007 V | 0.6027 V | 0.5989 V | met |
+| settle_ramp_10us, -20 / 85 C | 100 us or less | 8.9 / 7.7 us | 14.5 / 10.7 us | 3.4 / 6.8 us | met |
+| settle_ramp_10ms, -20 / 85 C | 100 us or less | 0 / 0 us | stops / 0 us | stops / 0 us | pending, ngspice stops at two runs |
+| startup_draw, 85 C | 20 nA or less | 5.6 nA | 4.6 nA | 8.2 nA | met |
+| startup_inject, 85 C | 20 nA or less | 0.21 nA | 0.06 nA | 1.76 nA | met |
+| loop_phase_margin | 45 deg or more | 81.3 deg | 86.8 deg | 76.3 deg | met |
+| noise_10k | 400 nV/rtHz or less | 355 | 331 | 386 | met |
+| drift, -20 to 85 C | 60 ppm/C or less | 20.0 | not measured | 11.7 | pending, the operating point at slow_cold does not converge to lock |
+| drift_typical (stretch) | 25 ppm/C or less | 20.0 | | | met |
+| vref_sigma, 40 seeds | 8 mV or less | 4.48 mV over 32 samples | | | pending, 5 samples stop and 3 run past the 30-minute limit |
+| psrr_1k | 40 dB or more | 51.0 dB | 48.3 dB | 48.9 dB | met |
+| supply_current | 22 uA or less | 16.9 uA | 15.6 uA | 18.5 uA | met at tt |
+| model_agreement | 1.5 mV or less | | | | pending, no model yet |
+| noise_0p1_10hz (stretch) | 150 uVpp or less | | | | no model yet |
+
+The CI run took about 45 minutes on 8 cores, over the 30 minutes that CI aims at, because three
+mismatch samples of the idle bench run until signoff's 30-minute limit. The start-up keeps
+cycling in them.
+
+The zero-current detector sits 0.61 V (tt), 0.58 V (slow_cold) and 0.32 V (fast_hot) below its
+threshold at lock, from the idle bench.
+
+### Start-up
+
+During start-up the kick holds vg low until the comparator sees the diodes conduct, so vref follows
+the rail for a few microseconds and the supply current peaks. On the 10 us ramp (startup bench, same
+run):
+
+| corner, temperature | settling (us) | peak vref (V) | peak supply current (uA) |
+|---|---|---|---|
+| tt, -20 C | 8.9 | 1.008 | 106 |
+| tt, 85 C | 7.7 | 1.006 | 79 |
+| slow_cold, -20 C | 14.5 | 0.862 | 62 |
+| slow_cold, 85 C | 10.7 | 0.851 | 45 |
+| fast_hot, -20 C | 3.4 | 0.946 | 48 |
+| fast_hot, 85 C | 6.8 | 0.779 | 24 |
+
+So the peak vref during start-up is 1.008 V and the peak supply current 106 uA, both at tt, -20 C.
+On the 10 ms ramps that finish, the core locks before the rail reaches 1.08 V. At slow_cold and
+fast_hot, -20 C, the 10 ms runs stop with 'timestep too small' when the release comes below a
+0.9 V rail (design notes, Start-up).
+
+### Crossings
+
+signoff/vitane_crossings.toml runs the same benches at three crossings of the specification's
+ranges, ff_wcs (ff, 1.32 V, 85 C, wcs passives), ss_bcs (ss, 1.08 V, -20 C, bcs passives) and
+fast_low (ff, 1.08 V, 85 C, bcs passives), with the specification's limits.
+
+| row | limit | ff_wcs | ss_bcs | fast_low | status |
+|---|---|---|---|---|---|
+| vref_crossings | 0.582 to 0.618 V | 0.6056 V | 0.5979 V | 0.5977 V | met |
+| settle_ramp_10us | 100 us or less | 8.3 us | 4.7 us | 4.0 us | met |
+| startup_draw | 20 nA or less | 7.9 nA | 5.7 nA | 7.6 nA | met |
+| startup_inject | 20 nA or less | 1.78 nA | 0.08 nA | 1.43 nA | met |
+| loop_phase_margin | 45 deg or more | 83.9 deg | 77.1 deg | 75.1 deg | met |
+| noise_10k | 400 nV/rtHz or less | 410 | 312 | 383 | pending, over at ff_wcs |
+| drift | 60 ppm/C or less | 41.9 | 4.3 | 6.1 | met |
+| psrr_1k | 40 dB or more | 48.4 dB | 50.1 dB | 40.7 dB | met |
+
+These come from `signoff run signoff/vitane_crossings.toml` on the same clone and revision, with the
+same view. The 10 ms ramp is judged at the locked corners only, because each of its runs takes
+minutes.
+
+### Recorded runs
+
+These are make targets, too long for CI. Their tables are in records/, each with the command and
+the view in its header.
+
+| target | what | result |
+|---|---|---|
+| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | monotonic at all three corners, mean step 2.96 to 2.98 mV (least 2.58, largest 3.10), +47.3 to +47.6 mV at 00000 and -44.7 mV at 11111 from 10000; run on the revision before the start-up's last change, which leaves the locked loop as it is |
+| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | not run on this revision |
+| `make startup-seeds` | the 10 ms slow_cold start-up over 40 mismatch seeds | not run on this revision; the nominal run stops |
+| `make dips` | rail dips to 0.9, 0.5 and 0 V for 10 and 100 us after lock | not run on this revision |
 
 ## Using it
 
