@@ -86,7 +86,7 @@ First review
      - minor
      - +48 mV at 00000 to -45 mV at 11111, and the sum of on-resistances at 11111 below 10 % of
        an LSB segment.
-     - the 32-code trim sweep, recorded in records/trim_summary.csv (``make trim-sweep``)
+     - the 32-code trim sweep, recorded in records/trim_summary.csv (``make trim-sweep``), where the slow_cold run stops in its start-up
 
 Second review
 -------------

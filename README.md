@@ -147,7 +147,7 @@ the view in its header.
 
 | target | what | result |
 |---|---|---|
-| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | monotonic at all three corners, mean step 2.96 to 2.98 mV (least 2.58, largest 3.10), +47.3 to +47.6 mV at 00000 and -44.7 mV at 11111 from 10000; run on the revision before the start-up's last change, which leaves the locked loop as it is |
+| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | monotonic at tt and fast_hot, mean step 2.98 and 2.97 mV (least 2.58, largest 3.06), +47.6 and +47.3 mV at 00000 and -44.7 mV at 11111 from 10000; the slow_cold run stops with 'timestep too small' at 17.5 us, during the start-up, and is recorded as a failure |
 | `make mismatch-200` | vref before trim over 200 mismatch samples at tt | not run on this revision |
 | `make startup-seeds` | the 10 ms slow_cold start-up over 40 mismatch seeds | not run on this revision; the nominal run stops |
 | `make dips` | rail dips to 0.9, 0.5 and 0 V for 10 and 100 us after lock | not run on this revision |
