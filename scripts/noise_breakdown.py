@@ -4,12 +4,12 @@
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from scripts.probe import ProbeError, bench_folder, run_probe  # noqa: E402
 
 # Part names of each model family, by kind
 FLICKER = ("flicker", "1overf", "1/f")
@@ -129,19 +129,9 @@ def probe_deck(run_text, frequency):
 def run(config, corner, frequency, out):
     """Noise bench at the corner through signoff, then the probe deck in its folder."""
     print(f"noise breakdown: {config} at {corner}, {frequency} Hz", flush=True)
-    subprocess.run(
-        ["signoff", "sim", config, "noise", "--corner", corner, "--out", str(out)], cwd=ROOT)
-    folder = out / "spec" / "noise" / corner
-    # A missed row makes signoff exit nonzero, so only a missing deck stops the breakdown.
-    if not (folder / "run.sp").is_file():
-        raise BreakdownError(f"signoff wrote no deck in {folder}")
-    shutil.copy(out / "spice" / ".spiceinit", folder / ".spiceinit")
+    folder = bench_folder(ROOT, config, "noise", corner, out)
     (folder / "probe.sp").write_text(probe_deck((folder / "run.sp").read_text(), frequency))
-    result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "probe.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BreakdownError(f"ngspice failed, see {folder / 'probe.log'}")
-    return result.stdout
+    return run_probe(folder)
 
 
 def main():
@@ -164,6 +154,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BreakdownError as error:
+    except (BreakdownError, ProbeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

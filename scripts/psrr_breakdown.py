@@ -5,12 +5,12 @@ import argparse
 import cmath
 import math
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from scripts.probe import ProbeError, bench_folder, run_probe  # noqa: E402
 
 # The paths' sum must match the bench's own figure to this many dB.
 CLOSURE_DB = 0.5
@@ -179,20 +179,11 @@ def probe_deck(cells, run_text):
 def run(config, corner, out):
     """Supply bench at the corner through signoff, then the probe deck in its folder."""
     print(f"supply breakdown: {config} at {corner}", flush=True)
-    subprocess.run(["signoff", "sim", config, "psrr", "--corner", corner, "--out", str(out)], cwd=ROOT)
-    folder = out / "spec" / "psrr" / corner
-    # A missed row makes signoff exit nonzero, so only a missing deck stops the breakdown.
-    if not (folder / "run.sp").is_file():
-        raise BreakdownError(f"signoff wrote no deck in {folder}")
-    shutil.copy(out / "spice" / ".spiceinit", folder / ".spiceinit")
+    folder = bench_folder(ROOT, config, "psrr", corner, out)
     cells, run_text = probe_deck((folder / "cells.spice").read_text(), (folder / "run.sp").read_text())
     (folder / "probe_cells.spice").write_text(cells)
     (folder / "probe.sp").write_text(run_text.replace(".include cells.spice", ".include probe_cells.spice"))
-    result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "probe.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BreakdownError(f"ngspice failed, see {folder / 'probe.log'}")
-    return result.stdout
+    return run_probe(folder)
 
 
 def main():
@@ -211,6 +202,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BreakdownError as error:
+    except (BreakdownError, ProbeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
