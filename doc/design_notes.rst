@@ -163,9 +163,9 @@ Start-up figures
    fresh clone (extracted core, other blocks as schematics). At lock the zero-current detector sits
    0.61 V (tt), 0.58 V (slow_cold), 0.32 V (fast_hot), 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V
    (fast_low) below its threshold, against 0.084 V at fast_hot in the first cut. The start-up injects
-   at most 1.78 nA (ff_wcs) summed over its four core pins. In the idle mismatch run at tt, 32 of 40
-   samples lock, 5 stop near 12 us at the release and 3 keep cycling until signoff's 30-minute
-   limit.
+   at most 1.78 nA (ff_wcs) summed over its four core pins. In the idle mismatch run at tt, 33 of 40
+   samples lock, 5 stop near 12 us at the release and 2 keep cycling until signoff's 30-minute
+   limit. One more, sample 13, locks only after about 28 minutes of simulation.
 
 Benches
 -------
