@@ -165,7 +165,7 @@ Start-up figures
    (fast_low) below its threshold, against 0.084 V at fast_hot in the first cut. The start-up injects
    at most 1.78 nA (ff_wcs) summed over its four core pins. In the idle mismatch run at tt, 33 of 40
    samples lock, 5 stop near 12 us at the release and 2 keep cycling until signoff's 30-minute
-   limit. One more, sample 13, locks only after about 28 minutes of simulation.
+   limit. One more, sample 13, ends locked only after about 28 minutes of run time.
 
 Benches
 -------

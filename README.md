@@ -94,8 +94,8 @@ slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs 
 
 The run of signoff/vitane.toml took 41 minutes on 8 cores, over the 30 minutes that CI aims at,
 because mismatch samples of the idle bench cycle in the start-up for up to signoff's 30-minute limit.
-It ended SIGNOFF FAIL only because that run started before signoff/pending held the drift row and
-this wording of the others. The crossings and the drawn core, run beside it from the same clone, took
+It ended SIGNOFF FAIL because that run started before signoff/pending was brought up to date, and
+the list then lacked the drift row. The crossings and the drawn core, run beside it from the same clone, took
 11 minutes and under a minute, so a whole CI run takes about 50 minutes.
 
 The zero-current detector sits 0.61 V (tt), 0.58 V (slow_cold) and 0.32 V (fast_hot) below its
