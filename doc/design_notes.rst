@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry records a failure met while designing Vitane, its cause and its fix. Figures are from
-schematic simulations at the corner named.
+simulations at the corner named, on the schematic unless the entry or its section names the
+extracted core.
 
 Core
 ----
