@@ -159,6 +159,12 @@ Injection measured as a net current
    The start-up bench stopped at ramp x min(1.08/vdd, 1) + 400 us, so at fast_hot it read the
    final vref at a 1.13 V rail. It now runs to the end of the ramp plus 400 us.
 
+Wire loads in the idle bench (open)
+   benches/idle.sp wires the blocks apart to meter the start-up's pins, and it still carries the
+   first cut's six estimated wire loads (15 to 40 fF) on the core's nets, on top of the extracted
+   core's own wiring. ip/vitane.spice and the loop bench dropped them when the core was drawn. The
+   idle figures in the README were made with them. They go at the next whole sign-off run.
+
 Start-up figures
    The figures of the design as it stands are in the README's Results, from one ``.ci/run`` on a
    fresh clone (extracted core, other blocks as schematics). At lock the zero-current detector sits
