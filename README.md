@@ -70,8 +70,9 @@ schematics.
 Every figure below comes from one run of `.ci/run` (that is, `make check`) on a fresh clone of
 this revision's circuit, on 2026-12-25. The core is simulated as its extracted layout (Magic's netlist,
 capacitance only, written by layout/extracted.py) and the op-amp, start-up and trim switches as
-schematics, so the view of every row is "extracted core". None comes from the model. With the
-pending list below, the verdict is SIGNOFF OPEN, so nothing is signed off. The locked corners are tt (1.2 V, 27 C),
+schematics, so the view of every row is "extracted core". None comes from the model. Every row that
+failed in that run now stands in signoff/pending, so the verdict should be SIGNOFF OPEN, but no whole
+run has been made with the list as it is. Nothing is signed off. The locked corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow_cold | fast_hot | status |
