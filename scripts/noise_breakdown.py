@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from scripts.probe import ProbeError, bench_folder, run_probe  # noqa: E402
+from scripts.probe import BreakdownError, bench_folder, run_probe  # noqa: E402
 
 # Part names of each model family, by kind
 FLICKER = ("flicker", "1overf", "1/f")
@@ -17,10 +17,6 @@ INDUCED_GATE = ("igig",)
 GATE_CURRENT = ("igs", "igd")
 
 CLOSURE_TOLERANCE = 0.02
-
-
-class BreakdownError(Exception):
-    pass
 
 
 def parse_print_all(text):
@@ -154,6 +150,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BreakdownError, ProbeError) as error:
+    except BreakdownError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

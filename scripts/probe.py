@@ -4,7 +4,7 @@ import shutil
 import subprocess
 
 
-class ProbeError(Exception):
+class BreakdownError(Exception):
     pass
 
 
@@ -14,7 +14,7 @@ def bench_folder(root, config, bench, corner, out):
     folder = out / "spec" / bench / corner
     # A missed row makes signoff exit nonzero, so only a missing deck stops the breakdown.
     if not (folder / "run.sp").is_file():
-        raise ProbeError(f"signoff wrote no deck in {folder}")
+        raise BreakdownError(f"signoff wrote no deck in {folder}")
     shutil.copy(out / "spice" / ".spiceinit", folder / ".spiceinit")
     return folder
 
@@ -24,5 +24,5 @@ def run_probe(folder):
     result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "probe.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ProbeError(f"ngspice failed, see {folder / 'probe.log'}")
+        raise BreakdownError(f"ngspice failed, see {folder / 'probe.log'}")
     return result.stdout

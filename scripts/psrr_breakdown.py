@@ -10,14 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from scripts.probe import ProbeError, bench_folder, run_probe  # noqa: E402
+from scripts.probe import BreakdownError, bench_folder, run_probe  # noqa: E402
 
 # The paths' sum must match the bench's own figure to this many dB.
 CLOSURE_DB = 0.5
-
-
-class BreakdownError(Exception):
-    pass
 
 
 def parse_paths(text):
@@ -202,6 +198,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BreakdownError, ProbeError) as error:
+    except BreakdownError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
