@@ -52,20 +52,21 @@ RECORD := $(PYTHON) scripts/records.py
 
 records: trim-sweep mismatch-200 startup-seeds dips
 
+TRIM := signoff sim $(RECORDS) trim --samples 0
 trim-sweep: layout
 	@set -e; for corner in tt slow_cold fast_hot; do \
 		echo "trim sweep at $$corner"; \
-		signoff sim $(RECORDS) trim --corner $$corner --samples 0 -j 1 --out build/records/trim_$$corner || true; \
+		$(TRIM) --corner $$corner -j 1 --out build/records/trim_$$corner || true; \
 		$(RECORD) collect build/records/trim_$$corner trim records/trim_$$corner.csv --view extracted \
-			--command "signoff sim $(RECORDS) trim --corner $$corner --samples 0"; \
+			--command "$(TRIM) --corner $$corner"; \
 	done
 	$(RECORD) trim records/trim_tt.csv records/trim_slow_cold.csv records/trim_fast_hot.csv --out records/trim_summary.csv
 
 # Go on past a failed sample, so that the table records it.
+MISMATCH := signoff sim $(RECORDS) untrimmed --corner tt --samples 200
 mismatch-200: layout
-	signoff sim $(RECORDS) untrimmed --corner tt --samples 200 -j 2 --out build/records/mismatch_200 || true
-	$(RECORD) collect build/records/mismatch_200 untrimmed records/mismatch_200.csv --view extracted \
-		--command "signoff sim $(RECORDS) untrimmed --corner tt --samples 200"
+	$(MISMATCH) -j 2 --out build/records/mismatch_200 || true
+	$(RECORD) collect build/records/mismatch_200 untrimmed records/mismatch_200.csv --view extracted --command "$(MISMATCH)"
 	$(RECORD) spread records/mismatch_200.csv vref_untrimmed_v
 
 # the 10 ms start-up at slow_cold over 40 mismatch seeds
