@@ -47,6 +47,8 @@ check: gmid test layout rules
 	done
 
 # recorded runs, too long for CI
+# parallel ngspice runs of each recorded target
+RECORD_JOBS ?= 3
 RECORDS := records/vitane_records.toml
 RECORD := $(PYTHON) scripts/records.py
 
@@ -65,21 +67,21 @@ trim-sweep: layout
 # Go on past a failed sample, so that the table records it.
 MISMATCH := signoff sim $(RECORDS) untrimmed --corner tt --samples 200
 mismatch-200: layout
-	$(MISMATCH) -j 2 --out build/records/mismatch_200 || true
+	$(MISMATCH) -j $(RECORD_JOBS) --out build/records/mismatch_200 || true
 	$(RECORD) collect build/records/mismatch_200 untrimmed records/mismatch_200.csv --view extracted --command "$(MISMATCH)"
 	$(RECORD) spread records/mismatch_200.csv vref_untrimmed_v
 
 # the 10 ms start-up at slow_cold over 40 mismatch seeds
 SEEDS := signoff sim records/startup_seeds.toml startup --corner slow_cold --at ramp_us=10000 --at temp=-20 --samples 40
 startup-seeds: layout
-	$(SEEDS) -j 3 --out build/records/startup_seeds || true
+	$(SEEDS) -j $(RECORD_JOBS) --out build/records/startup_seeds || true
 	$(RECORD) collect build/records/startup_seeds startup records/startup_seeds.csv --view extracted --command "$(SEEDS)"
 	$(RECORD) spread records/startup_seeds.csv settle_us
 
 # rail dips after lock, to 0.9, 0.5 and 0 V for 10 and 100 us
 DIPS := signoff sim records/vitane_records.toml dip --corner tt,slow_cold,fast_hot --at dip_v=0.9,0.5,0 --at dip_us=10,100
 dips: layout
-	$(DIPS) -j 2 --out build/records/dips || true
+	$(DIPS) -j $(RECORD_JOBS) --out build/records/dips || true
 	$(RECORD) collect build/records/dips dip records/dips.csv --view extracted --command "$(DIPS)"
 
 clean:

@@ -28,12 +28,6 @@ vmeter_vg vg startup_vg 0
 vmeter_vref vref startup_vref 0
 vmeter_va va startup_va 0
 vmeter_va_tap va_tap startup_va_tap 0
-xwire_vg vg 0 cparasitic c=40f
-xwire_va va 0 cparasitic c=20f
-xwire_vb vb 0 cparasitic c=20f
-xwire_vref vref 0 cparasitic c=30f
-xwire_ibn ibn 0 cparasitic c=15f
-xwire_va_tap va_tap 0 cparasitic c=15f
 
 .save v(vref) v(vg) i(vsupply) i(vsupply_startup)
 .save i(vmeter_vg) i(vmeter_vref) i(vmeter_va) i(vmeter_va_tap)

@@ -114,23 +114,77 @@ Kick against the op-amp (four attempts)
    cap_cmim there, 15 fF each, ended the stop as well but kept the operating point at ss from
    converging, so every small-signal bench at slow_cold failed its window.
 
-Operating point of the drift bench at slow_cold (not solved)
-   With the gate capacitance in the start-up, the drift bench's first operating point at ss fails
-   gmin and source stepping and ngspice's transient fallback settles with the kick on and vref at
-   0.82 V, so drift at slow_cold is not measured. The noise, PSRR and loop benches at slow_cold,
-   whose deck is the same up to the analysis, converge. Without the gate capacitance the drift at
-   slow_cold is 26.9 ppm/C on the extracted core.
+Operating point of the drift bench at slow_cold
+   With the gate capacitance in the start-up, the drift bench's first operating point at ss failed
+   gmin and source stepping, and ngspice's transient fallback settled with the kick on and vref at
+   0.82 V, so drift at slow_cold was not measured. That state is not a latch. A transient at ss,
+   1.08 V, 25 C started from it with the kick on and vg at 0 V lets go within 28 us and locks at
+   0.6035 V. benches/nodeset.spice now also guesses the start-up's inner nodes at their locked
+   values, and the operating point converges: 27.0 ppm/C at slow_cold on the extracted core
+   (``signoff sim signoff/vitane.toml drift --corner slow_cold``).
 
-Release at a low rail (not solved)
-   On the 10 ms ramp at -20 C the comparator releases while the rail is still below about 0.9 V,
-   where the op-amp cannot hold the loop. A PMOS with its gate on va feeds the pull-up of ready, so
-   the release waits until the rail clears va by a PMOS threshold, and that condition is too soft in
-   the cold. The core falls back, the start-up kicks again, and ngspice stops with 'timestep too
-   small' blamed on a Q2 unit as the core's current collapses at the next release. Every kick tried
-   (1 mA, 2 uA with a soft gate, W/L near 1 and near 0.5, two 2 / 0.13 um) stops this way at tt, slow_cold and
-   fast_hot, between a 0.36 V and a 0.92 V rail. The release needs a rail condition that holds the
-   kick until the loop can lock, about 0.95 V as the first review asked. No simulator setting was
-   changed to hide the stop.
+How low a rail the loop holds
+   To know where a release may come, the start-up was taken out and the locked loop was walked
+   down the rail in a slow transient (extracted core, other blocks as schematics). vref stays within
+   1 % of its final value down to these rails, and below them it falls smoothly, with no collapse.
+
+   ==========  ========
+   Corner      Rail
+   ==========  ========
+   ss, -20 C   0.96 V
+   tt, -20 C   0.97 V
+   ff, -20 C   0.94 V
+   ff, 85 C    0.93 V
+   ==========  ========
+
+   At ff, -20 C, for example, vref is 0.53 V at a 0.80 V rail and 0.2 to 0.3 V at 0.62 to 0.70 V.
+   The op-amp's output sources 8 uA at ss, -20 C and 1.08 V with its output at 0.1 V, 15 uA at tt,
+   and 23 to 33 uA at ff, 1.32 V. A PMOS threshold on vdd - va cannot place the release inside
+   0.95 to 1.03 V at both ss, -20 C (va 0.675 V) and ff, 85 C, so the criterion stays soft, and
+   what a release below the hold rail must not do is kick again abruptly.
+
+Release thrown past lock
+   In the idle mismatch run at tt, samples 7, 9, 10 and 12 stopped near 12 us. A run of sample 9
+   with method=trap, kept only as a diagnosis, went through and showed the cause. The kick's
+   limiter, 0.15 / 4 um into 240 fF, let kick_gate fall at about 2 V/us, so the op-amp's output
+   stage, wound up against the kick, threw vg 0.15 V past lock. vref sagged to 0.315 V, the
+   comparator kicked again, and the stop came at that kick. The limiter is now 0.15 / 40 um into
+   about 1 pF of NMOS gate. It sinks 14 to 50 nA over the corners, so the kick lets go at 0.015 to
+   0.05 V/us and the op-amp unwinds while the kick still holds part of vg. Samples 7 and 9 then lock
+   after one release, with vref dipping to about 0.53 V at 18 us.
+
+Release at a low rail (five attempts)
+   With the soft release, 11 of the 12 start-up runs passed. The 10 ms ramp at fast_hot, -20 C
+   stopped at 4.74 ms. ready, the trigger's input, had no defined pull-down once the comparator
+   said "released", and xrail's subthreshold leakage charged its 25 fF cap_cmim until the kick let
+   go at a 0.62 V rail. The loop could not hold there, the comparator kicked again, and the stop
+   came at that kick. The earlier stop of this ramp at slow_cold, -20 C came at the same kind of
+   edge. Started again from an .ic of the state just before, or run with method=trap, it went
+   through and locked, so that edge is stiff in the simulator. No simulator setting was changed.
+   These loads of ready were tried, each on the 10 ms ramp at -20 C:
+
+   ======================================================  ===============  ===========
+   ready's load                                            fast_hot         slow_cold
+   ======================================================  ===============  ===========
+   cap_cmim 4 / 4 um (before)                              stops, 4.74 ms   locks
+   a sink on va_tap behind a switch on kick_gate           never lets go    not recorded
+   the same sink, gain chain bypassed during the kick      stops, 4.51 ms   locks
+   10 fF MOS gates on the gain chain's nodes               stops, 5.66 ms   not run
+   cap_cmim 13 / 13 um, about 250 fF                       stops, 5.51 ms   locks
+   4 / 4 um NMOS gate, channel on vss                      locks            stops, 7.98 ms
+   the same, with a 0.15 / 20 um limiter on the kick       locks            locks
+   4 / 4 um NMOS gate, channel on release                  locks            locks
+   ======================================================  ===============  ===========
+
+   A sink gated by va_tap is weak exactly where it is needed, at a low rail with little core
+   current. The NMOS gate works through its gate current, 0.2 to 2 nA with ready at 0.5 to 0.8 V at
+   ff, -20 C, which a cap_cmim of the same capacitance lacks. The release then comes near a 0.8 V
+   rail, where the loop holds vref near 0.53 V without kicking again. With its channel on vss the
+   gate drew 59 nA from ready at fast_hot at lock, and the limiter that softened the kick's start
+   made the idle run at tt stop at 8.4 us, as the kick came on late at a 1.0 V rail. With the
+   channel on release the gate sees no voltage at lock, and the start-up draws 5.6 nA at tt, 85 C.
+   That is the design now. It leans on the kit's gate-current model, a risk that first silicon must
+   check with a slow ramp at ff, -20 C.
 
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
@@ -159,11 +213,10 @@ Injection measured as a net current
    The start-up bench stopped at ramp x min(1.08/vdd, 1) + 400 us, so at fast_hot it read the
    final vref at a 1.13 V rail. It now runs to the end of the ramp plus 400 us.
 
-Wire loads in the idle bench (open)
-   benches/idle.sp wires the blocks apart to meter the start-up's pins, and it still carries the
-   first cut's six estimated wire loads (15 to 40 fF) on the core's nets, on top of the extracted
-   core's own wiring. ip/vitane.spice and the loop bench dropped them when the core was drawn. The
-   idle figures in the README were made with them. They go at the next whole sign-off run.
+Wire loads in the idle bench
+   benches/idle.sp wires the blocks apart to meter the start-up's pins, and it carried the first
+   cut's six estimated wire loads (15 to 40 fF) on the core's nets, on top of the extracted core's
+   own wiring, after ip/vitane.spice and the loop bench had dropped them. They are gone.
 
 Start-up figures
    The figures of the design as it stands are in the README's Results, from one ``.ci/run`` on a

@@ -146,12 +146,12 @@ plan alone. The fixes below are in the design as it stands, and two of the findi
        the kick began to let go of vg. The same stop ended 8 of 40 mismatch samples. The 1 mA kick
        held vref at the rail, up to 1.15 V for 8.9 us at fast_hot.
      - serious
-     - Not closed. The trigger's, the release's and the hold loop's inner nodes carry about 10 fF
-       of MOS gate each, which ended the stop at tt, 85 C. Weaker kicks were tried and dropped: 2 uA
-       left the false state with the diodes off stable at slow_cold, and W/L near 1 cycled at
-       fast_hot. On the 10 ms ramp at -20 C the release still comes below a 0.9 V rail and ngspice
-       stops as the core falls back. A rail condition that holds the kick until about 0.95 V is the
-       next step.
+     - The kick stays two 4 / 0.13 um, and its release is soft. Its limiter, 0.15 / 40 um into
+       about 1 pF, lets vg go at 0.015 to 0.05 V/us, so the wound-up op-amp no longer throws vg past
+       lock. ready carries a 4 / 4 um NMOS gate with its channel on release, whose gate current holds
+       the release until about a 0.8 V rail at ff, -20 C, where the loop holds without kicking again.
+       The trigger's, the release's and the hold loop's inner nodes keep their 10 fF of MOS gate.
+       The design notes (Start-up) list the attempts.
      - rows settle_ramp_10ms (6 of 6 runs) and vref_sigma (40 of 40 samples), the recorded 40-seed
        10 ms start-up at slow_cold (``make startup-seeds``) and the recorded rail dips
        (``make dips``)

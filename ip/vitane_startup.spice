@@ -58,7 +58,12 @@ xgain_bottom gain_mid detect vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
 * 200 nA with vg 0.5 V above vref, so the dip of vref just after a release does not kick again.
 xzero_limit ready vg zero_mid vss_startup sg13_lv_nmos w=0.15u l=16u
 xzero zero_mid vg vref vss_startup sg13_lv_nmos w=0.15u l=0.13u
-xready_cap ready vss_startup cap_cmim w=4u l=4u
+* About 240 fF of NMOS gate with its channel on release. While the kick is on, release is low, and
+* the gate's charge and its tunnelling current, 0.2 to 2 nA with ready at 0.5 to 0.8 V at ff, -20 C,
+* hold ready against xrail's leakage. With a cap_cmim here, 4 / 4 or 13 / 13 um, ready rose at ff,
+* -20 C, the kick let go at a 0.62 V rail where the loop cannot hold, and ngspice stopped at the kick
+* that followed. At lock release sits at the rail with ready, so the gate has no voltage across it.
+xready_cap release ready release vss_startup sg13_lv_nmos w=4u l=4u
 
 * Schmitt trigger, inverting, ready to kick_gate
 * PMOS at L 1u and NMOS at 0.3 / 0.13 um for the least leakage with their inputs at a rail.
@@ -70,13 +75,15 @@ xschmitt_n_bottom schmitt_n ready slow vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xschmitt_n_feedback vdd_startup kick_gate schmitt_n vss_startup sg13_lv_nmos w=0.3u l=0.13u
 
 * soft release
-* The limiter's gate sits on va_tap, not on a rail, so that it sinks about 0.15 uA at every
-* corner and its gate does not tunnel at lock. An abrupt release let the op-amp's output stage
-* throw vg to the rail, and the core fell back to near zero current.
-xschmitt_n_limit slow va_tap vss_startup vss_startup sg13_lv_nmos w=0.15u l=4u
-* About 240 fF of NMOS gate. A cap_cmim here stopped the operating point at ss, 85 C and zero
+* The limiter's gate sits on va_tap, not on a rail, so that its current holds over the corners
+* and its gate does not tunnel at lock. It sinks 14 to 50 nA from about 1 pF, so the kick lets go
+* at 0.015 to 0.05 V/us and the op-amp's output stage, wound up against the kick, unwinds while
+* the kick still holds part of vg. At 0.15 / 4 um (about 250 nA into 240 fF) the release threw vg
+* 0.15 V past lock, the core fell back, and the start-up kicked again.
+xschmitt_n_limit slow va_tap vss_startup vss_startup sg13_lv_nmos w=0.15u l=40u
+* About 1 pF of NMOS gate. A cap_cmim here stopped the operating point at ss, 85 C and zero
 * rail from converging.
-xkick_cap vss_startup kick_gate vss_startup vss_startup sg13_lv_nmos w=4u l=4u
+xkick_cap vss_startup kick_gate vss_startup vss_startup sg13_lv_nmos w=8u l=8u
 
 * release inverter
 xrelease_p release kick_gate vdd_startup vdd_startup sg13_lv_pmos w=0.3u l=1u
