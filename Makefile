@@ -1,6 +1,7 @@
 # Vitane
 
 PYTHON ?= python3
+SHELL := /bin/bash
 
 # this machine's kit and KLayout Python, where the environment names none
 export PDK_ROOT ?= /opt/pdk
@@ -40,11 +41,18 @@ layout: $(SETUP)
 rules:
 	$(PYTHON) layout/rules.py build/layout/vitane_core.gds
 
+# Run the configurations side by side, each line marked with its name, so that one's long runs
+# do not leave the cores idle while the others wait.
 check: gmid test layout rules
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config; \
-	done
+		( signoff run $$config 2>&1 | sed -u "s/^/$$name: /"; exit $${PIPESTATUS[0]} ) & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	exit $$status
 
 # recorded runs, too long for CI
 # parallel ngspice runs of each recorded target
