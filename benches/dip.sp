@@ -3,10 +3,14 @@
 .include benches/fixture.spice
 .options method=gear reltol=1e-4
 
-* lock after a 10 us ramp, then dip both rails to dip_v for dip_us from 300 us, with 1 us edges
+* lock after a 10 us ramp, then dip both rails to dip_v for dip_us from 300 us
+* The rail falls and returns at 0.12 V/us, the specification's fastest ramp (1.2 V in 10 us). With
+* 1 us edges the 10 us dip to 0 V stopped ngspice at tt and slow_cold as the kick came on late and
+* hard on the rail's return, which is outside the specified ramps (design notes, Start-up).
 * The dip's start is fixed at 300 us, where measure/dip.py looks for it.
 .param dip_v=0.5 dip_us=10
-.param dip_start=300e-6 edge=1e-6
+.param dip_start=300e-6 slew=0.12e6
+.param edge={(vdd - dip_v) / slew}
 .param dip_length={dip_us}
 .param rise_start={dip_start + edge + dip_length * 1e-6}
 .csparam stop_time={dip_start + 2 * edge + dip_length * 1e-6 + 400e-6}

@@ -12,7 +12,8 @@ rsupply supply vdd 10
 * Take vref from a transient after the supply ramp, because a failed operating point falls back
 * to a transient one without a word and can leave the loop unsettled.
 .control
-tran 0.2u 120u 0 0.5u
+* Hold the step to 50 ns, as in the idle bench, so that the kick's edges are resolved.
+tran 0.2u 120u 0 50n
 let last = time[length(time) - 1]
 if last < 119.9e-6
   echo "error: the transient stopped at $&last s"

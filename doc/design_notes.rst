@@ -186,6 +186,14 @@ Release at a low rail (five attempts)
    That is the design now. It leans on the kit's gate-current model, a risk that first silicon must
    check with a slow ramp at ff, -20 C.
 
+Rail dips with fast edges
+   With 1 us edges, a 10 us dip to 0 V stopped ngspice at 312 us at tt and slow_cold. While the
+   rail sits at 0 V, ready floats on its NMOS gate, falling only from 0.48 to 0.29 V in 10 us, so
+   on the return the kick comes on late, from about a 0.8 V rail, and hard, as the rail climbs at
+   1.2 V/us. A 100 us dip to 0 V, after which ready has decayed further, recovered in 21 us. The
+   dip bench now moves the rail at the specification's fastest ramp, 0.12 V/us. A faster return
+   from 0 V is not characterised.
+
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
    limiter gated by ready made the draw 27 nA at fast_hot, and 0.15/40 um limiters gated by the rails
@@ -243,6 +251,11 @@ Stopped transients
    When a transient aborts, meas reads the empty window as zero, so a stopped idle run printed a
    supply current of 0 uA, which meets its row. The idle and startup benches refuse a run that ended
    early.
+
+Coarse step in the untrimmed bench
+   The untrimmed bench held its step to 0.5 us. In the 200-sample run, sample 47 stopped with
+   'timestep too small' at 5.7 us, just after the kick came on. With the 50 ns that the idle and
+   start-up benches use for the kick's edges, the sample runs through and reads 0.6029 V.
 
 Trim sweep by operating point
    A first trim sweep solved one operating point per code. At slow_cold, code 11011 read 3.2 mV

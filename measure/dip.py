@@ -6,7 +6,7 @@ from measure.settle import settle_time
 from measure.traces import run_post, TraceError, read_columns, run_folder
 
 DIP_START_S = 300e-6
-EDGE_S = 1e-6
+FLOOR_TOLERANCE_V = 1e-3
 BEFORE_S = 50e-6
 
 
@@ -15,10 +15,15 @@ def recovery(time, vref, source):
     before = (time >= DIP_START_S - BEFORE_S) & (time <= DIP_START_S)
     if np.count_nonzero(before) < 2:
         raise TraceError("the trace holds no locked window before the dip")
-    after = time >= DIP_START_S + EDGE_S
-    if np.count_nonzero(after) < 3:
+    dipped = time >= DIP_START_S
+    if np.count_nonzero(dipped) < 3:
         raise TraceError("the trace ends before the dip")
     # from the dip's floor on, settle_time finds the rail's return through 1.08 V
+    floor = np.min(source[dipped])
+    first_at_floor = np.nonzero(dipped & (source <= floor + FLOOR_TOLERANCE_V))[0][0]
+    after = time >= time[first_at_floor]
+    if np.count_nonzero(after) < 3:
+        raise TraceError("the trace ends at the dip's floor")
     seconds = settle_time(time[after], vref[after], source[after])
     shift = vref[-1] - np.mean(vref[before])
     return seconds, shift

@@ -7,9 +7,9 @@ from measure.dip import recovery
 from measure.traces import TraceError
 
 
-def dipped_rail(time, top, floor, dip_s):
-    """A 10 us ramp to top, then a dip to floor at 300 us for dip_s, with 1 us edges."""
-    points_t = [0, 10e-6, 300e-6, 301e-6, 301e-6 + dip_s, 302e-6 + dip_s]
+def dipped_rail(time, top, floor, dip_s, edge_s=1e-6):
+    """A 10 us ramp to top, then a dip to floor at 300 us for dip_s."""
+    points_t = [0, 10e-6, 300e-6, 300e-6 + edge_s, 300e-6 + edge_s + dip_s, 300e-6 + 2 * edge_s + dip_s]
     points_v = [0, top, top, floor, floor, top]
     return np.interp(time, points_t, points_v)
 
@@ -24,6 +24,18 @@ def test_recovery_of_a_known_exponential():
     seconds, shift = recovery(time, vref, source)
     assert seconds == pytest.approx(start + tau * np.log(100) - crossing, rel=1e-3)
     assert shift == pytest.approx(0.0, abs=1e-6)
+
+
+def test_recovery_counts_from_the_return_on_slow_edges():
+    print("dip test: recovery after a dip to 0.5 V with 10 us edges")
+    time = np.linspace(0, 900e-6, 90001)
+    source = dipped_rail(time, 1.2, 0.5, 100e-6, edge_s=10e-6)
+    start, tau = 420e-6, 4e-6
+    vref = np.where(time < 300e-6, 0.6, np.where(time < start, 0.3, 0.6 - 0.3 * np.exp(-(time - start) / tau)))
+    # the return passes 1.08 V at 410 us plus the fraction of its 10 us edge
+    crossing = 410e-6 + (1.08 - 0.5) / (1.2 - 0.5) * 10e-6
+    seconds, _ = recovery(time, vref, source)
+    assert seconds == pytest.approx(start + tau * np.log(50) - crossing, rel=1e-3)
 
 
 @pytest.mark.parametrize("before, after", [(0.600, 0.603), (0.603, 0.600)])
