@@ -18,7 +18,8 @@ Every resistor is a string of short rppd units with a few percent of rsil in ser
 pair has near-zero drift and all ratios match. The op-amp's tail and second stage are copies of the
 core current (through M4 and ibn), so the loop has one zero-current state. The start-up covers it and
 the false state with the diodes off. It compares vref with va_tap, a tap at 0.7 of va, so it needs no
-current reference, and it releases only once the rail clears va by a PMOS threshold.
+current reference. It releases only once the rail clears va by a PMOS threshold, and it lets vg go
+over tens of microseconds, so that the op-amp takes the loop over without a second kick.
 
 ```
  vdd ─────┬──────────┬──────────┬──────────┐            vdd_startup ── vitane_startup ── vss_startup
@@ -150,10 +151,14 @@ the view in its header.
 
 | target | what | result |
 |---|---|---|
-| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | monotonic at tt and fast_hot, mean step 2.98 and 2.97 mV (least 2.58, largest 3.06), +47.6 and +47.3 mV at 00000 and -44.7 mV at 11111 from 10000; the slow_cold run stops with 'timestep too small' at 17.5 us, during the start-up, and is recorded as a failure |
-| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | not run on this revision |
-| `make startup-seeds` | the 10 ms slow_cold start-up over 40 mismatch seeds | not run on this revision; the nominal run stops |
-| `make dips` | rail dips to 0.9, 0.5 and 0 V for 10 and 100 us after lock | not run on this revision |
+| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | monotonic at all three corners, mean step 2.98, 2.97 and 2.96 mV (least 2.58, largest 3.10), +47.6, +47.6 and +47.3 mV at 00000 and -44.7 mV at 11111 from 10000 |
+| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | being recorded |
+| `make startup-seeds` | the 10 ms start-up at slow_cold, -20 C, nominal and 40 mismatch seeds | all 41 runs finish and lock before the rail reaches 1.08 V (settling 0 us), peak vref 0.691 to 0.709 V, peak supply current 20.3 to 21.6 uA |
+| `make dips` | after lock, both rails dip to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot, falling and returning at 0.12 V/us | all 18 runs finish, vref is back within 1 % at most 19.6 us after the rail returns through 1.08 V (0 to 0.8 us after a dip to 0.9 V), and its final value is within 1 uV of its value before the dip |
+
+What fails: with 1 us edges in place of the specified ramp rate, the 10 us dip to 0 V stopped ngspice
+at tt and slow_cold as the kick came on late and hard (design notes, Start-up). A return from 0 V
+faster than 0.12 V/us is not characterised.
 
 ## Using it
 
@@ -166,7 +171,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 |---|---|
 | `make` | installs the Python packages in requirements.txt, draws and extracts the core, and simulates the whole circuit at the typical corner (vref, supply current, settling) |
 | `make check` | the same set-up, then the gm/ID tables from ngspice sweeps, pytest, the core's layout and rule script, and `signoff run` on each configuration in signoff/ |
-| `make records` | the recorded runs below, too long for CI |
+| `make records` | the recorded runs below, too long for CI, with RECORD_JOBS ngspice runs at a time (3 unless you set it) |
 
 `make check` is the test command that CI runs. Everything it builds lands in build/ and is never
 committed. The block benches benches/opamp_open_loop.sp and benches/resistor_drift.sp are run by hand
