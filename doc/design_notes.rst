@@ -194,6 +194,15 @@ Rail dips with fast edges
    dip bench now moves the rail at the specification's fastest ramp, 0.12 V/us. A faster return
    from 0 V is not characterised.
 
+Slow mismatch samples (open)
+   In the 200-sample untrimmed run six samples (24, 84, 90, 96, 126 and 163) ran past signoff's
+   30-minute limit, where a typical sample takes about a minute. Run again alone, sample 126
+   reaches 2 us in 1.5 minutes but 6 us only after about 10, with some 110 output points between,
+   so ngspice rejects step after step while the comparator's output sits on its plateau and the
+   kick comes on at 4.5 us. Its waveforms there look like a normal start-up, and after 6 us it
+   runs at the usual pace. In the idle bench's 40 samples the same slowing stretches a few samples
+   to 4 to 16 minutes. The cause is not found.
+
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
    limiter gated by ready made the draw 27 nA at fast_hot, and 0.15/40 um limiters gated by the rails
@@ -230,10 +239,9 @@ Start-up figures
    The figures of the design as it stands are in the README's Results, from one ``.ci/run`` on a
    fresh clone (extracted core, other blocks as schematics). At lock the zero-current detector sits
    0.61 V (tt), 0.58 V (slow_cold), 0.32 V (fast_hot), 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V
-   (fast_low) below its threshold, against 0.084 V at fast_hot in the first cut. The start-up injects
-   at most 1.78 nA (ff_wcs) summed over its four core pins. In the idle mismatch run at tt, 33 of 40
-   samples lock, 5 stop near 12 us at the release and 2 keep cycling until signoff's 30-minute
-   limit. One more, sample 13, ends locked only after about 28 minutes of run time.
+   (fast_low) below its threshold, against 0.084 V at fast_hot in the first cut. The start-up
+   injects at most 2.07 nA (ff_wcs) summed over its four core pins. All 40 idle mismatch samples at
+   tt lock, with a sigma of 4.59 mV.
 
 Benches
 -------
@@ -391,24 +399,24 @@ First cut, noise at 10 kHz
    At fast_hot the total is 421 nV/rtHz, 26 % of the power flicker (``python3
    scripts/noise_breakdown.py --corner fast_hot``, schematic). The ff_wcs crossing gives 446.
 
-   ===================== ======= ======= ======= ======= =====
-   device                 fast_hot (nV/rtHz)                ff_wcs
-   --------------------- --------------------------------- -----
-   \                      total   flicker white   gate    total
-   ===================== ======= ======= ======= ======= =====
-   M2 (2 units)           206     150     128     60      214
-   op-amp load, each      141     74      106     56      148
-   R1                     136     6       136     0       148
-   op-amp pair, each      122     48      95      60      126
-   M3 (3 units)           107     78      67      31      112
-   M2 degeneration        94      5       94      0       107
-   Q1                     76      1       76      0       82
-   M1 (2 units)           75      54      46      22      78
-   Q2                     68      0       68      0       73
-   R2B                    70      3       70      0       76
-   M3 degeneration        49      2       49      0       56
-   R3                     48      6       47      0       52
-   ===================== ======= ======= ======= ======= =====
+   ===================== ======= ======= ======= ======= ======
+   device                fast_hot (nV/rtHz)              ff_wcs
+   --------------------- ------------------------------- ------
+   \                     total   flicker white   gate    total
+   ===================== ======= ======= ======= ======= ======
+   M2 (2 units)          206     150     128     60      214
+   op-amp load, each     141     74      106     56      148
+   R1                    136     6       136     0       148
+   op-amp pair, each     122     48      95      60      126
+   M3 (3 units)          107     78      67      31      112
+   M2 degeneration       94      5       94      0       107
+   Q1                    76      1       76      0       82
+   M1 (2 units)          75      54      46      22      78
+   Q2                    68      0       68      0       73
+   R2B                   70      3       70      0       76
+   M3 degeneration       49      2       49      0       56
+   R3                    48      6       47      0       52
+   ===================== ======= ======= ======= ======= ======
 
    The mirror and its degeneration give 39 % of the power, the op-amp 38 %, the core's resistors
    and diodes 22 %. M2 weighs most because its noise current reaches vref with 1.6 k R3 against

@@ -69,36 +69,36 @@ schematics.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (that is, `make check`) on a fresh clone of
-this revision's circuit, on 2026-12-25. The core is simulated as its extracted layout (Magic's netlist,
-capacitance only, written by layout/extracted.py) and the op-amp, start-up and trim switches as
-schematics, so the view of every row is "extracted core". None comes from the model. Every row that
-failed in that run now stands in signoff/pending, so the verdict should be SIGNOFF OPEN, but no whole
-run has been made with the list as it is. Nothing is signed off. The locked corners are tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
+this revision's circuit with an empty HOME, on 2026-12-25. The core is simulated as its extracted
+layout (Magic's netlist, capacitance only, written by layout/extracted.py) and the op-amp, start-up
+and trim switches as schematics, so the view of every row is "extracted core". None comes from the
+model. signoff/vitane.toml and signoff/vitane_crossings.toml ended SIGNOFF OPEN, with every row
+that failed listed in signoff/pending, and signoff/vitane_core.toml ended SIGNOFF PASS. Nothing of
+signoff/vitane.toml is signed off. The locked corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
+-20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | vref_typical | 0.594 to 0.606 V | 0.6007 V | | | met |
 | vref_corners | 0.582 to 0.618 V | 0.6007 V | 0.6027 V | 0.5989 V | met |
-| settle_ramp_10us, -20 / 85 C | 100 us or less | 8.9 / 7.7 us | 14.5 / 10.7 us | 3.4 / 6.8 us | met |
-| settle_ramp_10ms, -20 / 85 C | 100 us or less | 0 / 0 us | stops / 0 us | stops / 0 us | pending, ngspice stops at two runs |
+| settle_ramp_10us, -20 / 85 C | 100 us or less | 14.3 / 21.8 us | 17.9 / 31.3 us | 10.6 / 15.9 us | met |
+| settle_ramp_10ms, -20 / 85 C | 100 us or less | 0 / 0 us | 0 / 0 us | 0 / 0 us | met |
 | startup_draw, 85 C | 20 nA or less | 5.6 nA | 4.6 nA | 8.2 nA | met |
-| startup_inject, 85 C | 20 nA or less | 0.21 nA | 0.06 nA | 1.76 nA | met |
-| loop_phase_margin | 45 deg or more | 81.3 deg | 86.8 deg | 76.3 deg | met |
+| startup_inject, 85 C | 20 nA or less | 0.26 nA | 0.07 nA | 2.04 nA | met |
+| loop_phase_margin | 45 deg or more | 81.3 deg | 86.9 deg | 76.3 deg | met |
 | noise_10k | 400 nV/rtHz or less | 355 | 331 | 386 | met |
-| drift, -20 to 85 C | 60 ppm/C or less | 20.0 | not measured | 11.7 | pending, the operating point at slow_cold does not converge to lock |
+| drift, -20 to 85 C | 60 ppm/C or less | 20.0 | 27.0 | 11.8 | met |
 | drift_typical (stretch) | 25 ppm/C or less | 20.0 | | | met |
-| vref_sigma, 40 seeds | 8 mV or less | 4.41 mV over 33 samples | | | pending, 5 samples stop and 2 run past the 30-minute limit |
+| vref_sigma, 40 seeds | 8 mV or less | 4.59 mV | | | met, all 40 samples lock |
 | psrr_1k | 40 dB or more | 51.0 dB | 48.3 dB | 48.9 dB | met |
-| supply_current | 22 uA or less | 16.9 uA | 15.6 uA | 18.5 uA | met at tt |
+| supply_current | 22 uA or less | 16.9 uA | | | met |
 | model_agreement | 1.5 mV or less | | | | pending, no model yet |
 | noise_0p1_10hz (stretch) | 150 uVpp or less | | | | no model yet |
 
-The run of signoff/vitane.toml took 41 minutes on 8 cores, over the 30 minutes that CI aims at,
-because mismatch samples of the idle bench cycle in the start-up for up to signoff's 30-minute limit.
-It ended SIGNOFF FAIL because that run started before signoff/pending was brought up to date, and
-the list then lacked the drift row. The crossings and the drawn core, run beside it from the same clone, took
-11 minutes and under a minute, so a whole CI run takes about 50 minutes.
+The whole CI run took 38.6 minutes on 8 cores, with the three configurations side by side, over
+the 30 minutes that CI aims at. Its longest single runs, the idle bench's mismatch sample 18 and
+the 10 ms start-up at tt, -20 C, took 15 to 16 minutes each (design notes, Start-up, Slow mismatch
+samples).
 
 The zero-current detector sits 0.61 V (tt), 0.58 V (slow_cold) and 0.32 V (fast_hot) below its
 threshold at lock, from the idle bench.
@@ -106,22 +106,22 @@ threshold at lock, from the idle bench.
 ### Start-up
 
 During start-up the kick holds vg low until the comparator sees the diodes conduct, so vref follows
-the rail for a few microseconds and the supply current peaks. On the 10 us ramp (startup bench, same
-run):
+the rail for a few microseconds and the supply current peaks. The kick then lets go of vg over tens
+of microseconds. From the startup bench in the same run:
 
-| corner, temperature | settling (us) | peak vref (V) | peak supply current (uA) |
-|---|---|---|---|
-| tt, -20 C | 8.9 | 1.008 | 106 |
-| tt, 85 C | 7.7 | 1.006 | 79 |
-| slow_cold, -20 C | 14.5 | 0.862 | 62 |
-| slow_cold, 85 C | 10.7 | 0.851 | 45 |
-| fast_hot, -20 C | 3.4 | 0.946 | 48 |
-| fast_hot, 85 C | 6.8 | 0.779 | 24 |
+| corner, temperature | 10 us ramp: settling (us) | peak vref (V) | peak supply current (uA) | 10 ms ramp: peak vref (V) | peak supply current (uA) |
+|---|---|---|---|---|---|
+| tt, -20 C | 14.3 | 0.943 | 52.0 | 0.647 | 20.4 |
+| tt, 85 C | 21.8 | 0.917 | 56.0 | 0.601 | 16.9 |
+| slow_cold, -20 C | 17.9 | 0.829 | 33.4 | 0.695 | 20.8 |
+| slow_cold, 85 C | 31.3 | 0.816 | 37.5 | 0.604 | 15.6 |
+| fast_hot, -20 C | 10.6 | 1.064 | 77.6 | 0.622 | 20.2 |
+| fast_hot, 85 C | 15.9 | 1.027 | 80.7 | 0.599 | 18.5 |
 
-So the peak vref during start-up is 1.008 V and the peak supply current 106 uA, both at tt, -20 C.
-On the 10 ms ramps that finish, the core locks before the rail reaches 1.08 V. At slow_cold and
-fast_hot, -20 C, the 10 ms runs stop with 'timestep too small' when the release comes below a
-0.9 V rail (design notes, Start-up).
+So the peak vref during start-up is 1.064 V (fast_hot, -20 C) and the peak supply current
+80.7 uA (fast_hot, 85 C), both on the 10 us ramp. On every 10 ms ramp the core locks before the
+rail reaches 1.08 V, so the settling time there is 0 us. After a rail dip vref recovers as in the
+recorded runs below.
 
 ### Crossings
 
@@ -132,16 +132,17 @@ fast_low (ff, 1.08 V, 85 C, bcs passives), with the specification's limits.
 | row | limit | ff_wcs | ss_bcs | fast_low | status |
 |---|---|---|---|---|---|
 | vref_crossings | 0.582 to 0.618 V | 0.6056 V | 0.5979 V | 0.5977 V | met |
-| settle_ramp_10us | 100 us or less | 8.3 us | 4.7 us | 4.0 us | met |
+| settle_ramp_10us | 100 us or less | 16.8 us | 19.1 us | 14.3 us | met |
 | startup_draw | 20 nA or less | 7.9 nA | 5.7 nA | 7.6 nA | met |
-| startup_inject | 20 nA or less | 1.78 nA | 0.08 nA | 1.43 nA | met |
+| startup_inject | 20 nA or less | 2.07 nA | 0.10 nA | 1.67 nA | met |
 | loop_phase_margin | 45 deg or more | 83.9 deg | 77.1 deg | 75.1 deg | met |
 | noise_10k | 400 nV/rtHz or less | 410 | 312 | 383 | pending, over at ff_wcs |
-| drift | 60 ppm/C or less | 41.9 | 4.3 | 6.1 | met |
+| drift | 60 ppm/C or less | 42.0 | 4.3 | 6.0 | met |
 | psrr_1k | 40 dB or more | 48.4 dB | 50.1 dB | 40.7 dB | met |
 
-These come from `signoff run signoff/vitane_crossings.toml` on the same clone and revision, with the
-same view. The 10 ms ramp is judged at the locked corners only, because each of its runs takes
+These come from `signoff run signoff/vitane_crossings.toml` in the same CI run, with the same
+view. The zero-current detector sits 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V (fast_low) below
+its threshold. The 10 ms ramp is judged at the locked corners only, because each of its runs takes
 minutes.
 
 ### Recorded runs
@@ -152,11 +153,12 @@ the view in its header.
 | target | what | result |
 |---|---|---|
 | `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | monotonic at all three corners, mean step 2.98, 2.97 and 2.96 mV (least 2.58, largest 3.10), +47.6, +47.6 and +47.3 mV at 00000 and -44.7 mV at 11111 from 10000 |
-| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | being recorded |
+| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | 194 samples finish, mean 0.6004 V, sigma 4.76 mV, from 0.5895 to 0.6140 V; samples 24, 84, 90, 96, 126 and 163 run past signoff's 30-minute limit and are recorded as failures |
 | `make startup-seeds` | the 10 ms start-up at slow_cold, -20 C, nominal and 40 mismatch seeds | all 41 runs finish and lock before the rail reaches 1.08 V (settling 0 us), peak vref 0.691 to 0.709 V, peak supply current 20.3 to 21.6 uA |
 | `make dips` | after lock, both rails dip to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot, falling and returning at 0.12 V/us | all 18 runs finish, vref is back within 1 % at most 19.6 us after the rail returns through 1.08 V (0 to 0.8 us after a dip to 0.9 V), and its final value is within 1 uV of its value before the dip |
 
-What fails: with 1 us edges in place of the specified ramp rate, the 10 us dip to 0 V stopped ngspice
+What fails: six of the 200 untrimmed samples do not finish in 30 minutes (design notes, Start-up,
+Slow mismatch samples). With 1 us edges in place of the specified ramp rate, the 10 us dip to 0 V stopped ngspice
 at tt and slow_cold as the kick came on late and hard (design notes, Start-up). A return from 0 V
 faster than 0.12 V/us is not characterised.
 
