@@ -201,7 +201,11 @@ Slow mismatch samples (open)
    so ngspice rejects step after step while the comparator's output sits on its plateau and the
    kick comes on at 4.5 us. Its waveforms there look like a normal start-up, and after 6 us it
    runs at the usual pace. In the idle bench's 40 samples the same slowing stretches a few samples
-   to 4 to 16 minutes. The cause is not found.
+   to 4 to 16 minutes. The first 9 us of sample 126 take 302 s as the design stands, 300 s with
+   method=trap (a diagnosis only), and 5 s with ready's NMOS gate swapped back for the 4 / 4 um
+   cap_cmim, with nearly the same waveforms. So the NMOS gate with its channel on release is what
+   slows this sample, and the next step is a ready load that holds the release at ff, -20 C without
+   it.
 
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
