@@ -95,10 +95,10 @@ signoff/vitane.toml is signed off. The locked corners are tt (1.2 V, 27 C), slow
 | model_agreement | 1.5 mV or less | | | | pending, no model yet |
 | noise_0p1_10hz (stretch) | 150 uVpp or less | | | | no model yet |
 
-The whole CI run took 38.6 minutes on 8 cores, with the three configurations side by side, over
-the 30 minutes that CI aims at. Its longest single runs, the idle bench's mismatch sample 18 and
-the 10 ms start-up at tt, -20 C, took 15 to 16 minutes each (design notes, Start-up, Slow mismatch
-samples).
+The whole CI run took 27.0 minutes on 8 cores, with the three configurations side by side. An
+earlier run of the same circuit, while other simulations shared the machine, took 38.6 minutes and
+gave the same figures. The longest single runs are the idle bench's slow mismatch samples and the
+10 ms start-ups (design notes, Start-up, Slow mismatch samples).
 
 The zero-current detector sits 0.61 V (tt), 0.58 V (slow_cold) and 0.32 V (fast_hot) below its
 threshold at lock, from the idle bench.
