@@ -1,0 +1,24 @@
+* Vitane model, whole circuit against temperature
+.include {header}
+.include {netlist}
+.include {root}/ip/vitane.spice
+.include {root}/benches/fixture.spice
+.include {root}/benches/nodeset.spice
+
+vsupply supply 0 dc {{vdd}}
+vsupply_startup supply_startup 0 dc {{vdd}}
+rsupply supply vdd 10
+
+.control
+set wr_singlescale
+set wr_vecnames
+* Sweep out from 25 C both ways, as the drift bench does, because the first operating point
+* converges reliably only near the nodeset guess.
+echo "circuit: {temperatures}"
+dc temp 25 {temp_stop} {temp_step}
+wrdata circuit_hot.txt v(vref) v(xdut.va) v(xdut.vb) v(xdut.vg)
+dc temp 25 {temp_start} -{temp_step}
+wrdata circuit_cold.txt v(vref) v(xdut.va) v(xdut.vb) v(xdut.vg)
+echo "circuit: done"
+.endc
+.end
