@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim gmid test layout rules check clean records trim-sweep mismatch-200 dips startup-seeds
+.PHONY: all sim gmid test layout rules check clean records trim-sweep mismatch-200 dips startup-seeds plots datasheet
 
 all: sim
 
@@ -91,6 +91,32 @@ DIPS := signoff sim records/vitane_records.toml dip --corner tt,slow_cold,fast_h
 dips: layout
 	$(DIPS) -j $(RECORD_JOBS) --out build/records/dips || true
 	$(RECORD) collect build/records/dips dip records/dips.csv --view extracted --command "$(DIPS)"
+
+# datasheet plots, from runs in build/plots, with PLOT_JOBS ngspice runs at a time
+PLOT_JOBS ?= 3
+PLOT_CORNERS := tt,slow_cold,fast_hot
+PLOT_STARTUP := signoff sim signoff/vitane.toml startup --corner tt --at ramp_us=10,10000 --at temp=-20,85
+PLOT_DRIFT := signoff sim signoff/vitane.toml drift --corner $(PLOT_CORNERS)
+PLOT_LOOP := signoff sim signoff/vitane.toml loop --corner $(PLOT_CORNERS)
+PLOT_NOISE := signoff sim plots/vitane_plots.toml noise_spectrum --corner $(PLOT_CORNERS)
+PLOT_PSRR := signoff sim plots/vitane_plots.toml psrr_spectrum --corner $(PLOT_CORNERS)
+
+# Go on past a failed run, so that every other plot is drawn, and fail at the end.
+plots: layout
+	@status=0; \
+	$(PLOT_STARTUP) -j $(PLOT_JOBS) --out build/plots/startup || status=1; \
+	$(PLOT_DRIFT) -j $(PLOT_JOBS) --out build/plots/drift || status=1; \
+	$(PLOT_LOOP) -j $(PLOT_JOBS) --out build/plots/loop || status=1; \
+	$(PLOT_NOISE) -j $(PLOT_JOBS) --out build/plots/noise_spectrum || status=1; \
+	$(PLOT_PSRR) -j $(PLOT_JOBS) --out build/plots/psrr_spectrum || status=1; \
+	$(PYTHON) scripts/plots.py --runs build/plots --out doc/plots \
+		--command startup="$(PLOT_STARTUP)" --command drift="$(PLOT_DRIFT)" --command loop="$(PLOT_LOOP)" \
+		--command noise_spectrum="$(PLOT_NOISE)" --command psrr_spectrum="$(PLOT_PSRR)" || status=1; \
+	exit $$status
+
+# electrical-characteristics table, from the values that signoff run leaves in build/signoff
+datasheet: $(SETUP)
+	$(PYTHON) doc/results_table.py --out doc/datasheet_results.rst
 
 clean:
 	rm -rf build
