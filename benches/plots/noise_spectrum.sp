@@ -1,0 +1,29 @@
+* Vitane noise spectrum for the datasheet
+.include ip/vitane.spice
+.include benches/fixture.spice
+.include benches/nodeset.spice
+
+vsupply supply 0 dc {vdd} ac 1
+vsupply_startup supply_startup 0 dc {vdd}
+rsupply supply vdd 10
+
+.control
+op
+if v(vref) < 0.582 | v(vref) > 0.618
+  echo "error: vref $&v(vref) V is outside 0.582 to 0.618 V, so the operating point is not the locked one"
+  quit 1
+end
+
+* The input source needs an ac value, otherwise ngspice aborts the analysis.
+noise v(vref) vsupply dec 20 1 1meg
+setplot noise1
+set wr_singlescale
+wrdata noise_spectrum.txt onoise_spectrum
+
+* the noise bench's point, to tie the spectrum to it
+noise v(vref) vsupply lin 1 10k 10k
+setplot noise3
+let density_nv = onoise_spectrum * 1e9
+echo "vref_nv_rthz = $&density_nv"
+.endc
+.end

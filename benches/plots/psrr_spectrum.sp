@@ -1,0 +1,27 @@
+* Vitane supply rejection spectrum for the datasheet
+.include ip/vitane.spice
+.include benches/fixture.spice
+.include benches/nodeset.spice
+
+* both rails carry the ripple, as they are tied at integration
+vsupply supply 0 dc {vdd} ac 1
+vsupply_startup supply_startup 0 dc {vdd} ac 1
+rsupply supply vdd 10
+
+.control
+op
+if v(vref) < 0.582 | v(vref) > 0.618
+  echo "error: vref $&v(vref) V is outside 0.582 to 0.618 V, so the operating point is not the locked one"
+  quit 1
+end
+ac dec 20 1 10meg
+let rejection = -vdb(vref)
+set wr_singlescale
+wrdata psrr_spectrum.txt rejection
+
+* the supply rejection bench's point, to tie the spectrum to it
+meas ac ripple find vdb(vref) at=1k
+let rejection_1k = -ripple
+echo "psrr_db = $&rejection_1k"
+.endc
+.end

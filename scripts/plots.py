@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+"""Vitane datasheet plots"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.drift import box_drift  # noqa: E402
+from measure.loop import loop_gain, phase_margin  # noqa: E402
+from measure.settle import settle_time  # noqa: E402
+from measure.traces import TraceError, read_columns, VREF_WINDOW  # noqa: E402
+from scripts import records  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red", -20: "tab:blue", 85: "tab:red"}
+STARTUP_TEMPS = [-20, 85]
+SIMULATED_VIEW = "core as its extracted layout, op-amp, start-up and trim as schematics"
+RECORDED_VIEWS = {"extracted": SIMULATED_VIEW}
+SIZE_INCHES, DPI = (8, 5), 100
+
+
+class PlotError(Exception):
+    pass
+
+
+# trace readers
+
+def run_folder(runs, bench, run):
+    """One run's folder under a signoff sim --out folder."""
+    folder = Path(runs) / "spec" / bench / run
+    if not folder.is_dir():
+        raise TraceError(f"run folder {folder} is missing")
+    return folder
+
+
+def read_drift(folder):
+    """Temperature and vref, sorted, from the drift bench's two sweeps out of 25 C."""
+    trace = np.vstack([read_columns(folder / "drift_cold.txt", 2), read_columns(folder / "drift_hot.txt", 2)])
+    temp, keep = np.unique(trace[:, 0], return_index=True)
+    return temp, trace[keep, 1]
+
+
+def read_startup(folder):
+    """Time, vref and the supply source of the startup bench."""
+    trace = read_columns(folder / "startup.txt", 3)
+    if np.any(np.diff(trace[:, 0]) < 0):
+        raise TraceError(f"{folder / 'startup.txt'}: time runs backwards")
+    return trace[:, 0], trace[:, 1], trace[:, 2]
+
+
+def read_spectrum(path):
+    """Frequency and one real figure, from a spectrum deck's trace."""
+    trace = read_columns(path, 2)
+    if np.any(trace[:, 0] <= 0) or np.any(np.diff(trace[:, 0]) <= 0):
+        raise TraceError(f"{path}: frequencies are not positive and rising")
+    return trace[:, 0], trace[:, 1]
+
+
+def read_loop(folder):
+    """Frequency and complex loop gain from the loop bench's two injections."""
+    voltage = read_columns(folder / "loop_voltage.txt", 5)
+    current = read_columns(folder / "loop_current.txt", 3)
+    if voltage.shape[0] != current.shape[0] or not np.allclose(voltage[:, 0], current[:, 0]):
+        raise TraceError(f"{folder}: the two injections were not run at the same frequencies")
+    gain = loop_gain(voltage[:, 1] + 1j * voltage[:, 2], voltage[:, 3] + 1j * voltage[:, 4],
+                     current[:, 1] + 1j * current[:, 2])
+    return voltage[:, 0], gain
+
+
+def record_notes(path):
+    """The command and view lines of a record table's header."""
+    notes = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("#"):
+            break
+        key, _, value = line[1:].strip().partition(": ")
+        if key in ("command", "view") and value:
+            notes[key] = value
+    if set(notes) != {"command", "view"}:
+        raise TraceError(f"{path}: the header names no command and view")
+    if notes["view"] not in RECORDED_VIEWS:
+        raise TraceError(f"{path}: unknown view {notes['view']!r}")
+    return notes
+
+
+def read_trim(path):
+    """The 32 levels of one corner's trim sweep, code 0 first."""
+    table = _record_table(path)
+    if len(table) != 1 or table[0]["status"] != "ok":
+        raise TraceError(f"{path}: expected one finished run")
+    try:
+        levels = np.array([float(table[0][f"vref_code_{code}"]) for code in range(32)])
+    except (KeyError, ValueError) as error:
+        raise TraceError(f"{path}: no readable vref_code value ({error})") from None
+    return levels, record_notes(path)
+
+
+def read_mismatch(path):
+    """vref of the samples that finished, and how many ran."""
+    table = _record_table(path)
+    values, failed = [], []
+    for row in table:
+        if row["status"] != "ok":
+            failed.append(row["run"])
+            continue
+        try:
+            values.append(float(row["vref_untrimmed_v"]))
+        except (KeyError, ValueError):
+            raise TraceError(f"{path}: run {row['run']} has no readable vref_untrimmed_v") from None
+    if not values:
+        raise TraceError(f"{path}: no sample finished")
+    return np.array(values), failed, record_notes(path)
+
+
+def _record_table(path):
+    try:
+        return records.read_csv(path)
+    except records.RecordError as error:
+        raise TraceError(str(error)) from None
+
+
+# figures
+
+def figure(title, caption, rows=1):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plot, axes = plt.subplots(rows, 1, figsize=SIZE_INCHES, dpi=DPI, sharex=True, squeeze=False)
+    plot.suptitle(title, fontsize=11)
+    plot.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=7.5, color="0.25", wrap=True)
+    return plot, [row[0] for row in axes]
+
+
+def save(plot, path):
+    plot.tight_layout(rect=(0, 0.07, 1, 1))
+    plot.savefig(path, dpi=DPI)
+    import matplotlib.pyplot as plt
+    plt.close(plot)
+    size = Path(path).stat().st_size
+    if size > 100_000:
+        raise PlotError(f"{path} is {size} bytes, over 100 kB")
+    print(f"plots: wrote {path} ({size // 1000} kB)")
+
+
+def caption_of(command, corners, view=SIMULATED_VIEW):
+    return f"{command}\n{corners}, {view}"
+
+
+def drift_plot(runs, command, out):
+    plot, (axes,) = figure("VREF against temperature", caption_of(command, "corners tt, slow_cold, fast_hot"))
+    for corner in CORNERS:
+        temp, vref = read_drift(run_folder(runs, "drift", corner))
+        drift = box_drift(temp, vref)
+        axes.plot(temp, vref * 1e3, "o-", markersize=3, color=COLOURS[corner], label=f"{corner}, {drift:.2f} ppm/C")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(title="corner, box drift")
+    save(plot, out / "vref_temperature.png")
+
+
+def startup_plot(runs, command, out, ramp_us):
+    long_ramp = ramp_us >= 1000
+    scale, unit = (1e3, "ms") if long_ramp else (1e6, "us")
+    shown = 10.4e-3 if long_ramp else 100e-6
+    title = f"Start-up on a {ramp_us / 1000:g} ms rail ramp" if long_ramp else f"Start-up on a {ramp_us:g} us rail ramp"
+    plot, (axes,) = figure(title, caption_of(command, "corner tt at -20 and 85 C"))
+    for temp in STARTUP_TEMPS:
+        folder = run_folder(runs, "startup", f"tt_ramp_us_{float(ramp_us)}_temp_{float(temp)}")
+        time, vref, supply = read_startup(folder)
+        settle_us = settle_time(time, vref, supply) * 1e6
+        near = time <= shown
+        colour = COLOURS[temp]
+        axes.plot(time[near] * scale, supply[near], "--", color=colour, linewidth=1, label=f"supply, {temp} C")
+        axes.plot(time[near] * scale, vref[near], "-", color=colour, label=f"vref, {temp} C, settles in {settle_us:.1f} us")
+    axes.axhline(1.08, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_xlabel(f"time ({unit})" + ("" if long_ramp else f", the first {shown * 1e6:g} us of {(ramp_us + 400):g} us"))
+    axes.set_ylabel("voltage (V)")
+    axes.set_xlim(0, shown * scale)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="center right")
+    save(plot, out / f"startup_{'10ms' if long_ramp else '10us'}.png")
+
+
+def noise_plot(runs, command, out):
+    plot, (axes,) = figure("Output noise density", caption_of(command, "corners tt, slow_cold, fast_hot"))
+    for corner in CORNERS:
+        frequency, density = read_spectrum(run_folder(runs, "noise_spectrum", corner) / "noise_spectrum.txt")
+        at_10k = np.exp(np.interp(np.log(1e4), np.log(frequency), np.log(density))) * 1e9
+        axes.loglog(frequency, density * 1e9, color=COLOURS[corner], label=f"{corner}, {at_10k:.0f} nV/rtHz at 10 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise density at VREF (nV/rtHz)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend()
+    save(plot, out / "noise_density.png")
+
+
+def psrr_plot(runs, command, out):
+    plot, (axes,) = figure("Supply rejection, both rails", caption_of(command, "corners tt, slow_cold, fast_hot"))
+    for corner in CORNERS:
+        frequency, rejection = read_spectrum(run_folder(runs, "psrr_spectrum", corner) / "psrr_spectrum.txt")
+        at_1k = np.interp(np.log(1e3), np.log(frequency), rejection)
+        axes.semilogx(frequency, rejection, color=COLOURS[corner], label=f"{corner}, {at_1k:.1f} dB at 1 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend()
+    save(plot, out / "psrr.png")
+
+
+def loop_plot(runs, command, out):
+    plot, (gain_axes, phase_axes) = figure("Loop gain around the core, 2 pF on VREF",
+                                           caption_of(command, "corners tt, slow_cold, fast_hot"), rows=2)
+    for corner in CORNERS:
+        frequency, gain = read_loop(run_folder(runs, "loop", corner))
+        margin, crossover = phase_margin(frequency, gain)
+        if crossover is None:
+            raise TraceError(f"loop at {corner}: no unity crossing with negative feedback")
+        label = f"{corner}, {margin:.1f} deg at {crossover / 1e3:.0f} kHz"
+        gain_axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=label)
+        phase_axes.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+    gain_axes.axhline(0, color="0.5", linewidth=0.8)
+    phase_axes.axhline(-180, color="0.5", linewidth=0.8)
+    gain_axes.set_ylabel("gain (dB)")
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    for axes in (gain_axes, phase_axes):
+        axes.grid(alpha=0.3, which="both")
+    gain_axes.legend(title="corner, phase margin", fontsize=8)
+    save(plot, out / "loop_gain.png")
+
+
+def trim_plot(tables, out):
+    levels, notes = {}, []
+    for corner in CORNERS:
+        levels[corner], note = read_trim(tables[corner])
+        notes.append(note["command"])
+    common = " ".join(notes[0].split("--corner")[0].split())
+    plot, (axes,) = figure("Trim transfer, untrimmed code 10000 (16)",
+                           caption_of(f"{common} --corner CORNER, one run a corner, recorded in records/trim_CORNER.csv",
+                                      "corners tt, slow_cold, fast_hot", RECORDED_VIEWS[note["view"]]))
+    codes = np.arange(32)
+    for corner in CORNERS:
+        step = (levels[corner][0] - levels[corner][31]) / 31 * 1e3
+        axes.plot(codes, levels[corner], "o-", markersize=3, color=COLOURS[corner], label=f"{corner}, mean step {step:.2f} mV")
+    axes.axhline(0.6, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("trim code (trim4 to trim0 as a binary number)")
+    axes.set_ylabel("VREF (V)")
+    axes.set_xticks(range(0, 32, 4))
+    axes.grid(alpha=0.3)
+    axes.legend()
+    save(plot, out / "trim_transfer.png")
+
+
+def mismatch_plot(table, out):
+    values, failed, notes = read_mismatch(table)
+    low, high = VREF_WINDOW
+    unfinished = f" (samples {', '.join(run.rsplit('_', 1)[-1] for run in failed)} did not)" if failed else ""
+    caption = caption_of(f"{notes['command']}, recorded in records/mismatch_200.csv",
+                         f"corner tt, {len(values)} of {len(values) + len(failed)} samples finished{unfinished}",
+                         RECORDED_VIEWS[notes["view"]])
+    plot, (axes,) = figure("VREF before trim over mismatch samples", caption)
+    axes.hist(values * 1e3, bins=30, color="tab:blue", alpha=0.8,
+              label=f"{len(values)} samples, mean {values.mean() * 1e3:.1f} mV, sigma {values.std(ddof=1) * 1e3:.2f} mV")
+    for edge in (low, high):
+        axes.axvline(edge * 1e3, color="tab:red", linewidth=1)
+    axes.axvspan(low * 1e3, high * 1e3, color="tab:red", alpha=0.06, label=f"{low * 1e3:.0f} to {high * 1e3:.0f} mV window")
+    axes.set_xlabel("VREF (mV)")
+    axes.set_ylabel("samples")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(plot, out / "vref_mismatch.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="build/plots", help="the folder that holds each bench's signoff sim --out")
+    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--command", action="append", default=[], metavar="BENCH=COMMAND",
+                        help="the signoff sim command that made a bench's runs")
+    arguments = parser.parse_args(argv)
+    commands = dict(entry.split("=", 1) for entry in arguments.command)
+    runs, out = Path(arguments.runs), Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    record = ROOT / "records"
+    plots = [
+        ("drift", "drift", lambda command: drift_plot(runs / "drift", command, out)),
+        ("startup 10 us", "startup", lambda command: startup_plot(runs / "startup", command, out, 10)),
+        ("startup 10 ms", "startup", lambda command: startup_plot(runs / "startup", command, out, 10000)),
+        ("noise", "noise_spectrum", lambda command: noise_plot(runs / "noise_spectrum", command, out)),
+        ("psrr", "psrr_spectrum", lambda command: psrr_plot(runs / "psrr_spectrum", command, out)),
+        ("loop", "loop", lambda command: loop_plot(runs / "loop", command, out)),
+        ("trim", None, lambda command: trim_plot({corner: record / f"trim_{corner}.csv" for corner in CORNERS}, out)),
+        ("mismatch", None, lambda command: mismatch_plot(record / "mismatch_200.csv", out)),
+    ]
+    failed = []
+    for name, bench, draw in plots:
+        print(f"plots: drawing {name}")
+        if bench and bench not in commands:
+            failed.append(f"{name}: no --command for {bench}")
+            continue
+        try:
+            draw(commands.get(bench))
+        except (TraceError, PlotError) as error:
+            failed.append(f"{name}: {error}")
+    for failure in failed:
+        print(f"plots: error: {failure}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
