@@ -177,13 +177,14 @@ def startup_plot(runs, command, out, ramp_us):
         near = time <= shown
         colour = COLOURS[temp]
         axes.plot(time[near] * scale, supply[near], "--", color=colour, linewidth=1, label=f"supply, {temp} C")
-        axes.plot(time[near] * scale, vref[near], "-", color=colour, label=f"vref, {temp} C, settles in {settle_us:.1f} us")
-    axes.axhline(1.08, color="0.5", linewidth=0.8, linestyle=":")
+        settled = f"settles {settle_us:.1f} us after 1.08 V" if settle_us > 0 else "settled before 1.08 V"
+        axes.plot(time[near] * scale, vref[near], "-", color=colour, label=f"vref, {temp} C, {settled}")
+    axes.axhline(1.08, color="0.5", linewidth=0.8, linestyle=":", label="1.08 V")
     axes.set_xlabel(f"time ({unit})" + ("" if long_ramp else f", the first {shown * 1e6:g} us of {(ramp_us + 400):g} us"))
     axes.set_ylabel("voltage (V)")
     axes.set_xlim(0, shown * scale)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="center right")
+    axes.legend(fontsize=8, loc="upper left" if long_ramp else "center right")
     save(plot, out / f"startup_{'10ms' if long_ramp else '10us'}.png")
 
 
