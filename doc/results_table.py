@@ -4,6 +4,7 @@
 import argparse
 import csv
 import hashlib
+import json
 import math
 import re
 import sys
@@ -59,14 +60,15 @@ def view_of(row, netlist, cells):
     if row["figure"].split(".")[0] == "model":
         return "model"
     drawn = [cell["name"] for cell in cells if "extracted" in cell or "layout" in cell]
-    drawn_only = len(drawn) < len(cells)
-    # signoff writes schematic where some cells have no layout, and configured or layout where all have
-    if netlist == "schematic" and drawn_only:
+    undrawn = len(drawn) < len(cells)
+    # signoff's netlist column says schematic as soon as one cell has no layout, even with the core
+    # extracted, and configured or layout where every cell has one.
+    if netlist == "schematic" and undrawn:
         if not drawn:
             return "schematic"
         names = ", ".join(name.removeprefix("vitane_") for name in drawn)
         return f"extracted {names}"
-    if netlist in ("configured", "layout") and not drawn_only:
+    if netlist in ("configured", "layout") and not undrawn:
         return "extracted layout"
     raise TableError(f"row {row['name']}: values.csv says netlist {netlist!r}, but the configuration "
                      f"draws {len(drawn)} of {len(cells)} cells")
@@ -103,7 +105,6 @@ def check_inputs(values_path, root):
     report = Path(values_path).parent.parent / "report.json"
     if not report.is_file():
         raise TableError(f"{report} does not exist, so the run's inputs are unknown")
-    import json
     try:
         inputs = json.loads(report.read_text())["inputs"]
     except (ValueError, KeyError, TypeError):
