@@ -109,7 +109,7 @@ plots: layout
 	$(PLOT_LOOP) -j $(PLOT_JOBS) --out build/plots/loop || status=1; \
 	$(PLOT_NOISE) -j $(PLOT_JOBS) --out build/plots/noise_spectrum || status=1; \
 	$(PLOT_PSRR) -j $(PLOT_JOBS) --out build/plots/psrr_spectrum || status=1; \
-	$(PYTHON) scripts/plots.py --runs build/plots --out doc/plots \
+	$(PYTHON) scripts/plots.py --runs build/plots --out doc/plots --page doc/datasheet_plots.rst \
 		--command startup="$(PLOT_STARTUP)" --command drift="$(PLOT_DRIFT)" --command loop="$(PLOT_LOOP)" \
 		--command noise_spectrum="$(PLOT_NOISE)" --command psrr_spectrum="$(PLOT_PSRR)" || status=1; \
 	exit $$status
