@@ -167,8 +167,22 @@ def lines_of(config, values, path):
                 "max": number_text(max(numbers)) if several else "",
                 "conditions": ", ".join(part for part in (about, points_text(points), corners_text(found)) if part),
                 "view": ", ".join(sorted(group["views"])),
+                "outside": [(corner, value) for corner, value in found.items() if not within(row, value)],
             })
     return lines
+
+
+def within(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def outside_text(lines):
+    """A sentence naming every value outside its limit."""
+    found = [f"{line['row']} at {corner} ({number_text(value)} {line['unit']}, limit {line['limit']})"
+             for line in lines for corner, value in line.get("outside", [])]
+    if not found:
+        return "Every measured value is within its limit."
+    return "Outside the limit: " + ", ".join(found) + "."
 
 
 def limit_text(row):
@@ -235,7 +249,7 @@ def write(tables, out, root):
         sections += [f"Values from {values_path}, written {stamp}. Corners {', '.join(corners)}."]
         if TYPICAL not in config["corners"]:
             sections += [f"These corners do not include {TYPICAL}, so typ is empty."]
-        sections += [""] + rst_table(lines) + [""]
+        sections += [""] + rst_table(lines) + ["", outside_text(lines), ""]
         sources.append(" and ".join([", ".join(config["files"]), values_path]))
         measured = sum(line["typ"] != "not measured" for line in lines)
         print(f"results table: {len(lines)} lines, {measured} measured")
@@ -246,7 +260,8 @@ def write(tables, out, root):
         "simulated as its extracted layout and the op-amp, start-up and trim switches as schematics,",
         "as the view column says. Typ is the value at the typical corner, tt. Min and max are the",
         "least and greatest over the corners in the conditions, and a row measured at one corner",
-        "shows its value alone. A row that no run measured says so.",
+        "shows its value alone. A row that no run measured says so, and under each table a sentence",
+        "names every value outside its limit.",
         "",
     ]
     Path(out).write_text("\n".join(text + sections))

@@ -155,3 +155,24 @@ def test_run_of_other_inputs_fails(tmp_path):
     (tmp_path / "vitane" / "report.json").unlink()
     with pytest.raises(results_table.TableError, match="report.json"):
         results_table.check_inputs(values, ROOT)
+
+
+@pytest.mark.parametrize("value, expected", [
+    (410.4, "Outside the limit: noise_10k at fast_hot (410.4 nV/rtHz, limit at most 400)."),
+    (385.9, "Every measured value is within its limit."),
+])
+def test_values_outside_their_limit_are_named(tmp_path, value, expected):
+    print(f"results table test: noise {value} nV/rtHz against at most 400")
+    values = run_folder(tmp_path, "vitane", [
+        "noise_10k,tt,355.2,nV/rtHz,schematic",
+        f"noise_10k,fast_hot,{value},nV/rtHz,schematic",
+        "psrr_1k,slow_cold,48.3,dB,schematic",
+        "psrr_1k,tt,51.0,dB,schematic",
+    ])
+    assert results_table.outside_text(table_lines(values)) == expected
+
+
+def test_value_under_a_minimum_is_named(tmp_path):
+    print("results table test: supply rejection under its least")
+    values = run_folder(tmp_path, "vitane", ["psrr_1k,tt,51.0,dB,schematic", "psrr_1k,slow_cold,39.5,dB,schematic"])
+    assert "psrr_1k at slow_cold (39.5 dB, limit at least 40)" in results_table.outside_text(table_lines(values))
