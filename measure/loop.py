@@ -33,9 +33,21 @@ def phase_margin(frequency, gain):
     for k in crossings:
         # interpolate in log frequency
         fraction = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
-        margins.append((180.0 + phase[k] + fraction * (phase[k + 1] - phase[k]),
-                        frequency[k] * (frequency[k + 1] / frequency[k]) ** fraction))
+        margin = 180.0 + phase[k] + fraction * (phase[k + 1] - phase[k])
+        margins.append((wrapped(margin), frequency[k] * (frequency[k + 1] / frequency[k]) ** fraction))
     return min(margins)
+
+
+def wrapped(margin):
+    """A margin above 180 degrees, brought below it
+
+    A right-half-plane pole lifts the phase above zero, so 180 plus the phase can pass 180 and
+    read as a wide margin where the loop has none. A margin below -180 stays as it is, because
+    there the phase has fallen past -360 and the loop is unstable.
+    """
+    while margin > 180.0:
+        margin -= 360.0
+    return margin
 
 
 def gain_at(frequency, gain, target):

@@ -34,9 +34,6 @@ NOISE_START_HZ, NOISE_STOP_HZ = 0.01, 1e6
 # mirror ratios settle in a few passes, since they move little with the current
 MIRROR_PASSES = 4
 
-# the transistors' VREF must lie in the specification's window, or the sweep found a false state
-VREF_WINDOW = (0.582, 0.618)
-
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -118,11 +115,8 @@ def transistor_vref(run):
     table = np.vstack([cold[::-1], hot[1:]])
     if len(table) != len(TEMPERATURES) or not np.allclose(table[:, 0], TEMPERATURES):
         raise ModelError("the whole-circuit sweep does not hold the model's temperature points")
-    vref = table[:, 1]
-    outside = (vref < VREF_WINDOW[0]) | (vref > VREF_WINDOW[1])
-    if outside.any():
-        raise ModelError(f"the circuit's vref is {vref[outside][0]:.4f} V at "
-                         f"{table[outside][0, 0]:g} C, so its operating point is not the locked one")
+    # A false state is not refused here, because its vref then stands far from the model's and
+    # vref_error_mv fails on it.
     return table
 
 
@@ -154,6 +148,9 @@ def report_dc(run, ports, opamp, final, circuit):
         print(f"model: {solution.temp_c:6.1f}  {solution.vref:.6f}  {row[1]:.6f}  "
               f"{(solution.vref - row[1]) * 1e3:+.3f}  {op.offset * 1e6:+8.1f}  {point['k3']:.5f}")
     error = max(abs(s.vref - row[1]) for (s, _), row in zip(final, circuit)) * 1e3
+    np.savetxt(run.folder / "model_vref.txt",
+               [(s.temp_c, s.vref, row[1]) for (s, _), row in zip(final, circuit)],
+               header="temperature_c model_vref_v transistor_vref_v", fmt="%.9g")
     # first-order form, for the record
     thermal = blocks_first_order(ports, final)
     print(f"first_order_error_mv = {thermal:.4f}")

@@ -128,6 +128,12 @@ def report(run, ports, mirror, final, temperatures):
     for name, part in parts.items():
         print(f"model: {name:26s} {spot(part) * 1e9:7.1f} {band_rms(frequency, part) * 1e6:8.2f}")
     record = band_record(frequency, density)
+    np.savetxt(run.folder / "model_noise.txt", np.column_stack([frequency, density] + list(parts.values())),
+               header="frequency_hz total " + " ".join(name.replace(" ", "_").replace(",", "")
+                                                       for name in parts), fmt="%.6g")
+    np.savetxt(run.folder / "noise_record.txt",
+               np.column_stack([np.arange(len(record)) / RECORD_RATE_HZ, record]),
+               header="time_s vref_noise_v", fmt="%.6g")
     print(f"noise_10k_model_nv = {spot(density) * 1e9:.1f}")
     print(f"noise_rms_uv = {band_rms(frequency, density) * 1e6:.2f}")
     print(f"noise_pp_uv = {(record.max() - record.min()) * 1e6:.1f}")

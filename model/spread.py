@@ -154,6 +154,8 @@ def report(run, core, solution, point, opamp):
 
     vref = monte_carlo(core, sigmas)
     _, trimmed = best_trim(vref)
+    np.savetxt(run.folder / "model_vref_samples.txt", np.column_stack([vref, trimmed]),
+               header=f"untrimmed_v trimmed_v, {SAMPLES} samples, seed {SEED}", fmt="%.7g")
     recorded, attempted = read_record()
     _, recorded_trimmed = best_trim(recorded)
     print(f"model_sigma_mv = {np.std(vref, ddof=1) * 1e3:.3f}")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.drift import box_drift
-from measure.loop import NO_MARGIN_DEG, gain_at, loop_gain, phase_margin
+from measure.loop import NO_MARGIN_DEG, gain_at, loop_gain, phase_margin, wrapped
 from measure.settle import settle_time
 from measure.traces import TraceError, read_columns
 
@@ -153,6 +153,23 @@ def test_unstable_loop_gives_a_negative_margin():
     margin, _ = phase_margin(frequency, loop_gain(*probe_responses(gain)))
     assert margin < -30
     assert margin < 45
+
+
+def test_right_half_plane_pole_gives_a_negative_margin():
+    print("measure test: a loop with a right-half-plane pole")
+    frequency = np.logspace(0, 8, 1601)
+    gain = 500 / ((1 - 1j * frequency / 100) * (1 + 1j * frequency / 1e6))
+    margin, crossover = phase_margin(frequency, loop_gain(*probe_responses(gain)))
+    assert crossover == pytest.approx(5e4, rel=0.05)
+    assert margin == pytest.approx(-90, abs=3)
+
+
+def test_wrapped_angles():
+    assert wrapped(337.64) == pytest.approx(-22.36)
+    assert wrapped(-200.0) == -200.0
+    assert wrapped(700.0) == pytest.approx(-20.0)
+    assert wrapped(60.0) == 60.0
+    assert wrapped(180.0) == 180.0
 
 
 def test_positive_feedback_and_no_crossing_fail():
