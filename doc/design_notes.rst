@@ -504,3 +504,97 @@ Figures of this revision
 
    At ss_bcs the loop and drift benches' operating points do not converge from their guess (stopped
    after 2 minutes in gmin and source stepping).
+
+Model
+-----
+
+model/ builds VREF(T) and the noise at vref from block benches that ``python3 -m model.bench``
+runs at the corner (benches/model/), then simulates the whole circuit over the same temperatures.
+The figures below are from ``signoff sim signoff/vitane.toml model --corner tt,slow_cold,fast_hot``
+on this revision (block benches and whole circuit on the extracted core, other blocks as
+schematics).
+
+The op-amp's servo balanced at a false point
+   The op-amp bench holds out at the core's vg by driving inp from a servo. A linear servo (a VCVS
+   of gain 100, then 10) balanced with inp at 4.9 V above inn and out at 0 V at every temperature,
+   a real solution of the circuit with the input pair far out of range, and Newton found it first.
+   The servo is now bounded to 20 mV by a tanh, so that solution no longer exists. It leaves out
+   below its target by about the offset, which moves the offset it reads by under 1 uV.
+
+Many mismatch copies in one run
+   Forty copies of the core and forty op-amps in one deck had not finished their first operating
+   point after ten minutes, and thirty core copies alone took over three minutes for theirs, in
+   gmin stepping. One copy alone takes 2.2 seconds for all three operating points, and four
+   copies take 25 seconds whether or not they share their sources. The mismatch bench now runs one core copy a run with its own seed (30 runs), and the
+   30 op-amp copies, which are small, together.
+
+Bracket of the locked state
+   The model solves for Q2's current by bisection. With the mismatch draws of the yield estimate,
+   one sample in 64 starved Q1 near zero current, so Q1's VBE less va was negative there as well
+   as above lock and the bracket failed. The solver now takes the crossing at the highest current
+   on a grid over the diode table, which is the locked state.
+
+Resistors read at 0.1 V
+   The resistors are read with the diodes off, at 0.1 V, where Q2 takes 16 pA at fast_hot against
+   0.3 uA in R2B. A bare rppd reads 1.5e-4 higher at 0.6 V than at 0.2 V, which would move vref by
+   under 0.1 mV. The agreement below holds without a correction.
+
+Agreement
+   ========= ============== ============ ================= ===============
+   corner    vref_error_mv  at 25 C      first-order gap   model 10 kHz
+   \         (largest)      (mV)         (mV, largest)     (nV/rtHz)
+   ========= ============== ============ ================= ===============
+   tt        0.256          0.023        10.2              353.6 (355)
+   slow_cold 0.231          0.019        9.5               330.7 (331)
+   fast_hot  0.302          0.028        10.5              384.6 (386)
+   ========= ============== ============ ================= ===============
+
+   The difference is 17 to 28 uV up to 40 C and grows above 55 C to its largest at 85 C, with the
+   model low, as leakage into the loop would make it. The block benches hold no start-up, whose
+   four pins carry 0.26 nA at tt and 85 C, worth about 0.03 mV, so that alone does not explain it.
+   The figures in brackets are the noise bench's .noise.
+
+   The first-order gap is VREF from 1.5 R3 (VT ln 8 / R1 + VBE / R2) at the model's VBE. At tt it
+   is 4.0 mV at -20 C, 6.2 mV at 25 C and 10.2 mV at 85 C, and delta-VBE carries nearly all of it:
+   54.66 mV at 25 C against VT ln 8 = 53.43 mV (5.8 mV at vref), while M3 / M2 moves from 1.5012
+   to 1.4988 over temperature (+0.5 to -0.5 mV) and the op-amp's offset of 71 uV adds 0.4 mV.
+
+Noise from 0.1 to 10 Hz
+   The model adds the op-amp's input noise, the short-circuit noise current of va, vb and vref with
+   the mirror on and off (the difference is the mirror branch's share), through
+   vref = Zr k3 (vn - Za ia + Zb ib) / (k1 Za - Zb) + Zr ir. At tt Za is 19.0 kohm, Zb 53.2 kohm,
+   Zr 132.5 kohm and the op-amp's gain to vref 5.80.
+
+   ========================= =============== ================
+   source, tt                10 kHz          0.1 to 10 Hz
+   \                         (nV/rtHz)       (uV rms)
+   ========================= =============== ================
+   op-amp, input referred    228.4           24.22
+   M2 and its degeneration   167.0           16.98
+   Q2, R1 and R2B            160.4           1.43
+   M3 and its degeneration   87.9            8.93
+   Q1 and R2A                75.3            0.41
+   M1 and its degeneration   59.8            6.08
+   R3 and the trim switches  47.3            1.30
+   total                     353.6           31.55
+   ========================= =============== ================
+
+   A seeded 10 s record of that spectrum, band-limited to 0.1 to 10 Hz, has 191 uV peak to peak at
+   tt, 182 at slow_cold and 205 at fast_hot, against the 150 uVpp stretch target. The op-amp gives
+   59 % of the band's power and M2 29 %, so a chopped op-amp is the step that buys most, then a
+   larger M2. The stretch row gates nothing and is left unmet.
+
+Yield
+   From 30 mismatch copies at tt the sigmas are 0.745 mV in series with Q1, 0.264 mV with Q2
+   (the ratio is the square root of 8, as the unit counts ask), 0.31 mV of op-amp offset, 0.30 %
+   on R1, 0.12 % on R2A and R2B, 0.19 % on R3 and 0.12 to 0.14 % on the mirror ratios. The
+   model's 1,000 samples give 5.01 mV, against 4.76 mV over the 194 finished samples of the
+   recorded transistor run and 4.59 mV over the idle bench's 40. Every sample of both lies inside
+   0.582 to 0.618 V before trim and within 1 % after the best code.
+
+Phase margin above 180 degrees
+   The planted fault miller_on_mirror, which moves the nulling resistor onto the load mirror's
+   diode node, first read 337.6 degrees of margin at tt and passed. Its loop gain has a
+   right-half-plane pole, so the phase rises from 0 to +158 degrees at crossover, and 180 plus that
+   read as a wide margin. measure/loop.py now brings a margin above 180 degrees below it, so the
+   fault reads -22.4 degrees at tt and -19.6 at fast_hot. The design's own margins do not move.

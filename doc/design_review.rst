@@ -206,12 +206,15 @@ plan alone. The fixes below are in the design as it stands, and two of the findi
      - moderate
      - Wider mirror units lower the flicker at fast_hot from 21.6 to 15.6 uV/rtHz at 1 Hz
        (schematic). The op-amp now carries 62 % of it, so the chopped op-amp is the next step.
-     - stretch row noise_0p1_10hz from the model, pending with the model
+     - stretch row noise_0p1_10hz from the model bench: 191 uVpp at tt, 182 at slow_cold and
+       205 at fast_hot, from the op-amp (24.2 uV rms at tt) and M2 (17.0 uV rms), not met
    * - 19
      - The first-order equation with the simulated VBE gives 0.5942 V at tt against 0.6007 V from
        the transistors, so a model on ideal delta-VBE and an ideal mirror ratio misses
        model_agreement four times over.
      - moderate
-     - The model will take delta-VBE against temperature, the mirror ratio against drain voltage
-       and the op-amp offset from block benches at the same corner.
-     - row model_agreement, pending with the model
+     - The model takes delta-VBE against temperature, the mirror ratio at its drain voltages and
+       the op-amp offset from block benches at the same corner. Its diode benches find delta-VBE
+       2.3 % above VT ln 8 at 25 C, 5.8 of the 6.2 mV gap.
+     - row model_agreement, 0.26, 0.23 and 0.30 mV at tt, slow_cold and fast_hot, and the fault
+       trim_pins_reversed, which the model must miss

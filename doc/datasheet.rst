@@ -1,0 +1,237 @@
+################
+Vitane datasheet
+################
+
+Vitane is a sub-1 V current-mode bandgap reference, hard IP on IHP SG13G2. It gives 0.600 V to an
+ADC reference buffer (a 2 pF input, no DC load) from a 1.08 to 1.32 V rail, over -20 to 85 C, on
+17 uA. Its start-up senses the core current, kicks the loop until the core runs, and then switches
+fully off with hysteresis, so after lock it draws a few nA and injects well under 20 nA into the
+loop. A 5-bit trim moves VREF in 0.5 % steps.
+
+Every figure below names the run that made it and its view. "Extracted core" means the core
+simulated as its extracted layout (Magic, capacitance only) with the op-amp, start-up and trim
+switches as schematics. "Model" means the Python model in model/, built from block benches.
+
+Design
+======
+
+Two diode-connected npn13G2 arrays at a 1:8 emitter ratio (Q1 16 units, Q2 128 units) are held
+at equal voltage by a two-stage Miller op-amp. Each branch carries a PTAT current, delta-VBE over
+R1, and a CTAT current, VBE over R2. A degenerated PMOS mirror copies the branch current 1.5 times
+into R3, so
+
+.. code-block:: text
+
+   VREF = k R3 (delta-VBE / R1 + VBE / R2),   k = 1.5
+
+.. code-block:: text
+
+    vdd ─────┬──────────┬──────────┬──────────┐          vdd_startup ── vitane_startup ── vss_startup
+            M1         M2         M3 (1.5x)  M4 (1/2)    sense on vg, ratio comparator vref : va_tap,
+     vg ─────┴──────────┴──────────┴──────────┴───┬────  hold units, Schmitt trigger, kick on vg
+             │va        │vb        │vref      ibn │
+            Q1  R2A    R1   R2B   R3 main        vitane_opamp (inp = vb, inn = va, out = vg)
+          (16x) tap    │     │     │
+             │   │    Q2     │    R3 trim segments ── vitane_trim ── trim4 .. trim0
+            vss vss (128x)  vss    │
+                        │         vss
+                       vss
+
+Every resistor is a string of short rppd units with a few percent of rsil, so that ratios and
+drift match. The op-amp's tail and second stage copy the core current, so the loop has one
+zero-current state, which the start-up covers. The start-up needs no current reference: it compares
+vref with va_tap, a tap at 0.7 of va, and lets vg go over tens of microseconds so that the op-amp
+takes the loop over without a second kick.
+
+Pins
+====
+
+=================  =========  ====================  ==============================================
+Pin                Direction  Level                 Function
+=================  =========  ====================  ==============================================
+vdd                supply     1.08 to 1.32 V        rail of the core and the op-amp
+vss                ground     0 V                   ground and substrate
+vdd_startup        supply     tie to vdd            the start-up's rail, apart so it can be metered
+vss_startup        ground     tie to vss            the start-up's ground
+vref               output     0.600 V               reference, drives 2 pF, no DC load
+trim4 to trim0     input      vss or vdd, static    binary code, a 1 shorts its R3 segment
+=================  =========  ====================  ==============================================
+
+Vitane has no logic. The trim pins drive the switch gates directly, so hold them at a rail.
+
+Operating conditions
+====================
+
+=========================  ==========================  ==============================================
+Condition                  Range                       Note
+=========================  ==========================  ==============================================
+Supply                     1.08 to 1.32 V
+Temperature                -20 to 85 C
+Load on vref               2 pF, no DC load            the ADC reference buffer's input
+Supply ramp at power-up    10 us to 10 ms              both ends are characterised
+Rail dips after lock       down to 0 V, 0.12 V/us      faster returns from 0 V are not characterised
+Trim code                  00000 to 11111              10000 is untrimmed
+=========================  ==========================  ==============================================
+
+.. include:: datasheet_results.rst
+
+Start-up
+========
+
+At power-up the kick holds vg low until the comparator sees the diodes conduct, so vref follows
+the rail for a few microseconds and the supply current peaks. The kick then lets go of vg over
+tens of microseconds. Settling counts from the source reaching 1.08 V until vref stays within 1 %
+of its final value. These figures come from the startup bench in the clean-clone CI run named in
+the README (extracted core).
+
+=====================  ==================  ===============  ==================  ==================
+Corner, temperature    10 us ramp: settle  peak vref        peak supply         10 ms ramp: settle
+=====================  ==================  ===============  ==================  ==================
+tt, -20 C              14.3 us             0.943 V          52.0 uA             0 us
+tt, 85 C               21.8 us             0.917 V          56.0 uA             0 us
+slow_cold, -20 C       17.9 us             0.829 V          33.4 uA             0 us
+slow_cold, 85 C        31.3 us             0.816 V          37.5 uA             0 us
+fast_hot, -20 C        10.6 us             1.064 V          77.6 uA             0 us
+fast_hot, 85 C         15.9 us             1.027 V          80.7 uA             0 us
+=====================  ==================  ===============  ==================  ==================
+
+So the peak vref during start-up is 1.064 V and the peak supply current 80.7 uA, both on the
+10 us ramp at fast_hot. Size anything on vref that must not see more than the rail for that
+time. On every 10 ms ramp the core locks before the rail reaches 1.08 V. Over 40 mismatch seeds of
+the 10 ms ramp at slow_cold, -20 C, all runs lock before 1.08 V, with peak vref 0.691 to 0.709 V
+(``make startup-seeds``, records/startup_seeds.csv).
+
+After lock the start-up draws 4.6 to 8.2 nA and exchanges at most 2.04 nA with the core's nets
+at 85 C over the corners. Its zero-current detector sits at least 0.32 V below its threshold.
+
+Rail dips
+---------
+
+A dip of the rail after lock re-arms the kick. In ``make dips`` (records/dips.csv, extracted
+core) both rails fall to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot,
+falling and returning at 0.12 V/us. All 18 runs recover. vref is back within 1 % at most 19.6 us
+after the rail returns through 1.08 V (0 to 0.8 us after a dip to 0.9 V), and it settles within
+1 uV of its value before the dip.
+
+Trim
+====
+
+R3 is 185 rppd units above five binary segments of 16, 8, 4, 2 and 1 units, one unit being
+0.5 % of vref. A 1 on a trim pin shorts its segment, so code c leaves 216 - c units and
+
+.. code-block:: text
+
+   VREF(c) = VREF(10000) x (216 - c) / 200
+
+The table gives the transistors' vref at tt from ``make trim-sweep`` (records/trim_tt.csv,
+extracted core). The transfer is monotonic at all three corners, with a mean step of 2.96 to
+2.98 mV (least 2.58, largest 3.10 mV). The range is +47.3 to +47.6 mV at 00000 and -44.7 mV at
+11111 from 10000.
+
+========  ==========  ========  ==========
+Code      VREF at tt  Code      VREF at tt
+========  ==========  ========  ==========
+00000     0.6483 V    10000     0.6007 V
+00100     0.6364 V    10100     0.5888 V
+01000     0.6245 V    11000     0.5768 V
+01100     0.6126 V    11100     0.5649 V
+01111     0.6037 V    11111     0.5560 V
+========  ==========  ========  ==========
+
+To trim, measure vref at 10000 and pick the code nearest 0.600 V by the formula above. Every
+sample of the model's 1,000-sample estimate lands within 1 % after trim.
+
+Noise
+=====
+
+The output noise density at 10 kHz is 355, 331 and 386 nV/rtHz at tt, slow_cold and fast_hot
+(.noise, extracted core, CI run). The model gives 353.6, 330.7 and 384.6 nV/rtHz from its block
+benches alone (``signoff sim signoff/vitane.toml model``).
+
+In the 0.1 to 10 Hz band the model's spectrum gives 31.6 uV rms at tt (30.1 at slow_cold, 33.7
+at fast_hot). A seeded 10 s record made from it has 191 uV peak to peak at tt, 182 at slow_cold
+and 205 at fast_hot, against the 150 uVpp stretch target, which is not met. Flicker noise of the
+op-amp and of the mirror's M2 branch makes it. At tt:
+
+==========================  =====================  =======================
+Source                      At 10 kHz (nV/rtHz)    0.1 to 10 Hz (uV rms)
+==========================  =====================  =======================
+op-amp, input referred      228.4                  24.22
+M2 and its degeneration     167.0                  16.98
+Q2, R1 and R2B              160.4                  1.43
+M3 and its degeneration     87.9                   8.93
+Q1 and R2A                  75.3                   0.41
+M1 and its degeneration     59.8                   6.08
+R3 and the trim switches    47.3                   1.30
+total                       353.6                  31.55
+==========================  =====================  =======================
+
+If your ADC averages over longer than 10 s, the op-amp's flicker sets what you see.
+
+Model
+=====
+
+model/ is a Python model whose code reads like the equation above, with the mirror ratios, the
+op-amp's offset and input currents, and the resistors' values and drift as they come from block
+benches at the same corner. ``signoff sim signoff/vitane.toml model`` runs the block benches
+(diodes and resistors, the mirror against its gate, the op-amp's offset and noise, the core's
+node noise currents, and at tt 30 mismatch copies), then the whole circuit over -20 to 85 C, and
+prints the largest difference.
+
+===========================  ==========  ==========  ==========  ===================
+Figure (model)               tt          slow_cold   fast_hot    limit
+===========================  ==========  ==========  ==========  ===================
+vref_error_mv                0.256       0.231       0.302       1.5 mV
+first-order equation error   10.2 mV     9.5 mV      10.5 mV     (for reference)
+noise_pp_uv                  191         182         205         150 uV (stretch)
+===========================  ==========  ==========  ==========  ===================
+
+The first-order equation with delta-VBE = VT ln 8 and an ideal mirror stands 4.0 mV (-20 C) to
+10.2 mV (85 C) away at tt, 6.2 mV at 25 C. Almost all of that is delta-VBE itself: the diode
+benches give 54.66 mV at 25 C against VT ln 8 = 53.43 mV, 2.3 % more, and the excess grows with
+temperature. The mirror ratio M3 / M2 adds -0.5 to +0.5 mV over temperature and the op-amp's offset
+(45 to 143 uV over the corners, times about 5.8 at vref) 0.2 to 0.6 mV. The model's own difference
+from the transistors grows above 55 C. It behaves like leakage into the loop that the block
+benches do not hold, such as at the start-up's pins, and its source is not isolated.
+
+Mismatch and yield
+------------------
+
+From 30 mismatch copies of each block at tt the model takes its sigmas: 0.745 mV in series with
+Q1, 0.264 mV with Q2, 0.31 mV of op-amp offset, 0.30 % on R1, 0.12 % on R2A and R2B, 0.19 % on R3
+and 0.12 to 0.14 % on the mirror ratios. A seeded 1,000-sample run of the model gives a sigma of
+5.01 mV before trim, with 100 % of samples inside 0.582 to 0.618 V and 100 % within 1 % after
+the best trim code. The recorded 200-sample transistor run (``make mismatch-200``,
+records/mismatch_200.csv, extracted core) gives 4.76 mV over the 194 samples that finished,
+all inside the window and all within 1 % after trim.
+
+Area
+====
+
+============================  ===================  ==========================================
+Block                         Area                 Source
+============================  ===================  ==========================================
+vitane_core, drawn            56,483 um2           457.8 by 123.4 um, layout/vitane_core.py
+vitane_opamp, estimate        about 20,000 um2     10 pF and 5 pF cap_cmim (10,100 um2), gates
+                                                   and rppd about 3,300 um2, times 1.5
+vitane_startup, estimate      about 1,200 um2      devices about 400 um2, times 3
+vitane_trim, estimate         about 600 um2        five 80 um NMOS switches
+whole IP, estimate            about 0.09 mm2       sum plus 10 % for the ring and ports
+============================  ===================  ==========================================
+
+The op-amp, start-up and trim switches are not drawn, so only the core's area is measured.
+
+Rows still open
+===============
+
+================================  =======================  ================================================
+Row                               Best figure              Status
+================================  =======================  ================================================
+noise_10k at ff_wcs               410 nV/rtHz (400)        out of reach after three recorded attempts
+noise_0p1_10hz (stretch)          182 to 205 uVpp (150)    not met, op-amp and M2 flicker
+mismatch-200 record               194 of 200 finish        six samples run past signoff's 30-minute limit
+================================  =======================  ================================================
+
+signoff/pending lists each with its reason. The design notes give the attempts.
+
+.. include:: datasheet_plots.rst
