@@ -219,7 +219,13 @@ vitane_trim, estimate         about 600 um2        five 80 um NMOS switches
 whole IP, estimate            about 0.09 mm2       sum plus 10 % for the ring and ports
 ============================  ===================  ==========================================
 
-The op-amp, start-up and trim switches are not drawn, so only the core's area is measured.
+The op-amp, start-up and trim switches are not drawn, so only the core's area is measured. The
+drawn core, with the npn array at the left, the resistor array in the middle and the PMOS mirror
+at the right, all above a channel of Metal3 tracks:
+
+.. figure:: vitane_core_layout.png
+
+   vitane_core as drawn by ``make layout`` (layout/vitane_core.py), 457.8 by 123.4 um.
 
 Rows still open
 ===============

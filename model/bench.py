@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks, noise, spread
-from model.core import ModelError, solve
+from model.core import ModelError, branch_current, output_voltage, solve, thermal_voltage
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -151,15 +151,13 @@ def report_dc(run, ports, opamp, final, circuit):
     np.savetxt(run.folder / "model_vref.txt",
                [(s.temp_c, s.vref, row[1]) for (s, _), row in zip(final, circuit)],
                header="temperature_c model_vref_v transistor_vref_v", fmt="%.9g")
-    # first-order form, for the record
-    thermal = blocks_first_order(ports, final)
-    print(f"first_order_error_mv = {thermal:.4f}")
+    print(f"first_order_error_mv = {first_order_gap(ports, final):.4f}")
     print(f"vref_error_mv = {error:.4f}")
 
 
-def blocks_first_order(ports, final):
-    """Largest gap between the full model and VT ln 8 with an ideal mirror, at the same VBE"""
-    from model.core import thermal_voltage, branch_current, output_voltage
+def first_order_gap(ports, final):
+    """Largest gap between the model and the first-order equation, VT ln 8 and an ideal mirror,
+    at the model's VBE"""
     gaps = []
     for p, (solution, _) in zip(ports, final):
         ideal = output_voltage(1.5, p.r3, branch_current(thermal_voltage(p.temp_c) * np.log(8),

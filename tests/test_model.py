@@ -188,6 +188,22 @@ def test_opamp_reader_keeps_inputs_apart(tmp_path):
     assert reading.input_current_a == 3e-11
 
 
+def test_bench_outside_signoff_fails(monkeypatch):
+    from model import bench
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ModelError, match="SIGNOFF_DIR"):
+        bench.Run()
+
+
+def test_bench_with_garbled_corner_fails(monkeypatch, tmp_path):
+    from model import bench
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "one point two", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(ModelError, match="not a number"):
+        bench.Run()
+
+
 def test_mismatch_header():
     header = "\n".join([
         "* tt",
