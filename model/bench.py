@@ -1,10 +1,4 @@
-"""Vitane model bench
-
-signoff runs this once for each corner (and sample) with the blocks of its cell list in
-$SIGNOFF_NETLIST and the corner's models in $SIGNOFF_HEADER. It simulates the block benches and
-the whole circuit at that corner, builds the model from the block benches alone, and prints
-vref_error_mv and noise_pp_uv.
-"""
+"""Vitane model bench"""
 
 import os
 import subprocess
@@ -160,13 +154,18 @@ def first_order_gap(ports, final):
     at the model's VBE"""
     gaps = []
     for p, (solution, _) in zip(ports, final):
-        ideal = output_voltage(1.5, p.r3, branch_current(thermal_voltage(p.temp_c) * np.log(8),
-                                                          solution.vbe1, p.r1, p.r2b))
+        core = p.core
+        ideal = output_voltage(1.5, core.r3, branch_current(thermal_voltage(core.temp_c) * np.log(8),
+                                                             solution.vbe1, core.r1, core.r2b))
         gaps.append(abs(ideal - solution.vref))
     return max(gaps) * 1e3
 
 
 def main():
+    """signoff runs this once for each corner with the blocks of its cell list in $SIGNOFF_NETLIST
+    and the corner's models in $SIGNOFF_HEADER. It simulates the block benches and the whole circuit
+    at that corner, builds the model from the block benches alone, and prints vref_error_mv and
+    noise_pp_uv."""
     run = Run()
     circuit = transistor_vref(run)
     ports, mirror, opamp, final = model_vref(run)

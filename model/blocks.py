@@ -1,6 +1,6 @@
 """Vitane block-bench readers"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -65,14 +65,9 @@ def nearest(values, target):
 
 @dataclass
 class Ports:
-    """Diodes and resistors at one temperature, from the core with its mirror off"""
-    temp_c: float
-    q1: Diode
-    q2: Diode
-    r1: float
-    r2a: float
-    r2b: float
-    r3: float
+    """Diodes and resistors at one temperature, from the core with its mirror off, and the port
+    currents they were read from"""
+    core: Core
     volts: np.ndarray
     into_va: np.ndarray
     into_vb: np.ndarray
@@ -109,9 +104,9 @@ def read_ports(resistor_path, port_path, temperatures):
         q2_current = into_vb - volts / r2b
         q1_keep = q1_current > DIODE_FLOOR_A
         q2_keep = q2_current > DIODE_FLOOR_A
-        result.append(Ports(temp_c, Diode(q1_current[q1_keep], volts[q1_keep]),
-                            Diode(q2_current[q2_keep], q2[q2_keep]), r1, r2a, r2b, r3,
-                            volts, into_va, into_vb, into_vref))
+        core = Core(temp_c, Diode(q1_current[q1_keep], volts[q1_keep]),
+                    Diode(q2_current[q2_keep], q2[q2_keep]), r1, r2a, r2b, r3)
+        result.append(Ports(core, volts, into_va, into_vb, into_vref))
     return result
 
 
@@ -180,7 +175,7 @@ def read_opamp(path, temperatures, targets):
 
 def core_at(ports, mirror_point=None, opamp=None):
     """A Core from the block parameters at one temperature"""
-    core = Core(ports.temp_c, ports.q1, ports.q2, ports.r1, ports.r2a, ports.r2b, ports.r3)
+    core = replace(ports.core)
     if mirror_point:
         core.k1, core.k3 = mirror_point["k1"], mirror_point["k3"]
     if opamp:

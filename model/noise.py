@@ -1,14 +1,4 @@
-"""Vitane noise at vref
-
-With the op-amp holding va - vb at its input noise vn, and the mirror's common current change i
-set by vg, the nodes obey
-
-    va = Za (k1 i + ia),  vb = Zb (i + ib),  va - vb = vn,  vref = Zr (k3 i + ir)
-
-where ia, ib and ir are the short-circuit noise currents of va, vb and vref. So
-
-    vref = Zr k3 (vn - Za ia + Zb ib) / (k1 Za - Zb) + Zr ir
-"""
+"""Vitane noise at vref"""
 
 from dataclasses import dataclass
 
@@ -33,6 +23,17 @@ class Gains:
 
 
 def gains(za, zb, zr, k1, k3):
+    """Gain from each source to vref
+
+    With the op-amp holding va - vb at its input noise vn, and the mirror's common current change i
+    set by vg, the nodes obey
+
+        va = Za (k1 i + ia),  vb = Zb (i + ib),  va - vb = vn,  vref = Zr (k3 i + ir)
+
+    where ia, ib and ir are the short-circuit noise currents of va, vb and vref. So
+
+        vref = Zr k3 (vn - Za ia + Zb ib) / (k1 Za - Zb) + Zr ir
+    """
     loop = k1 * za - zb
     if loop == 0:
         raise ModelError("k1 Za equals Zb, so the core has no defined gain")

@@ -1,9 +1,4 @@
-"""Vitane mismatch spread and yield
-
-Each copy of the core and the op-amp in the mismatch block bench gives one draw of the model's
-mismatch terms: a voltage in series with Q1 and with Q2, the resistors' relative errors, the
-mirror ratios and the op-amp's offset. Their sigmas then drive a seeded Monte Carlo of the model.
-"""
+"""Vitane mismatch spread and yield"""
 
 import re
 from dataclasses import replace
@@ -56,7 +51,12 @@ def operating_point(path, columns):
 
 
 def draws(low, diodes, mirrors, opamps, va):
-    """Each copy's mismatch terms, relative to the copies' means"""
+    """Each copy's mismatch terms, relative to the copies' means
+
+    Each copy of the core and the op-amp in the mismatch block bench gives one draw of the model's
+    mismatch terms: a voltage in series with Q1 and with Q2, the resistors' relative errors, the
+    mirror ratios and the op-amp's offset. Their sigmas then drive a seeded Monte Carlo of the model.
+    """
     r2a = blocks.RESISTOR_PORT_V / low["va"]
     r3 = va / diodes["vref"]
     q1_current = diodes["va"] - va / r2a

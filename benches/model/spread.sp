@@ -1,4 +1,5 @@
 * Vitane model, mismatch block bench of the core
+
 * One copy a run, each run with its own seed, because one operating point of many copies
 * together takes minutes where a copy alone takes seconds.
 .include {header}
