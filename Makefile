@@ -100,6 +100,7 @@ PLOT_DRIFT := signoff sim signoff/vitane.toml drift --corner $(PLOT_CORNERS)
 PLOT_LOOP := signoff sim signoff/vitane.toml loop --corner $(PLOT_CORNERS)
 PLOT_NOISE := signoff sim plots/vitane_plots.toml noise_spectrum --corner $(PLOT_CORNERS)
 PLOT_PSRR := signoff sim plots/vitane_plots.toml psrr_spectrum --corner $(PLOT_CORNERS)
+PLOT_MODEL := signoff sim signoff/vitane.toml model --corner $(PLOT_CORNERS)
 
 # Go on past a failed run, so that every other plot is drawn, and fail at the end.
 plots: layout
@@ -109,9 +110,11 @@ plots: layout
 	$(PLOT_LOOP) -j $(PLOT_JOBS) --out build/plots/loop || status=1; \
 	$(PLOT_NOISE) -j $(PLOT_JOBS) --out build/plots/noise_spectrum || status=1; \
 	$(PLOT_PSRR) -j $(PLOT_JOBS) --out build/plots/psrr_spectrum || status=1; \
+	$(PLOT_MODEL) -j $(PLOT_JOBS) --out build/plots/model || status=1; \
 	$(PYTHON) scripts/plots.py --runs build/plots --out doc/plots --page doc/datasheet_plots.rst \
 		--command startup="$(PLOT_STARTUP)" --command drift="$(PLOT_DRIFT)" --command loop="$(PLOT_LOOP)" \
-		--command noise_spectrum="$(PLOT_NOISE)" --command psrr_spectrum="$(PLOT_PSRR)" || status=1; \
+		--command noise_spectrum="$(PLOT_NOISE)" --command psrr_spectrum="$(PLOT_PSRR)" \
+		--command model="$(PLOT_MODEL)" || status=1; \
 	exit $$status
 
 # electrical-characteristics table, from the values that signoff run leaves in build/signoff

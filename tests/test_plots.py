@@ -157,6 +157,211 @@ def test_mismatch_counts_finished_samples(tmp_path):
         plots.read_mismatch(path)
 
 
+# model bench traces
+
+MODEL_COMMAND = "signoff sim signoff/vitane.toml model --corner tt,slow_cold,fast_hot"
+MODEL_TEMPERATURES = list(range(-20, 86, 15))
+SOURCES = ["op-amp", "M1_and_its_degeneration", "Q2_R1_and_R2B"]
+
+
+def write_named(path, names, rows):
+    np.savetxt(path, rows, header=" ".join(names), fmt="%.9g")
+    return path
+
+
+def model_folder(folder, pp_uv=None, offset_mv=0.2):
+    """A model bench run folder: vref against temperature, noise, a record, samples and the log"""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_named(folder / "model_vref.txt", ["temperature_c", "model_vref_v", "transistor_vref_v"],
+                [(temp, 0.600 + 1e-5 * temp, 0.600 + 1e-5 * temp - offset_mv * 1e-3) for temp in MODEL_TEMPERATURES])
+    frequency = np.logspace(-2, 6, 81)
+    parts = [4e-7 / np.sqrt(frequency) + 2e-7, 1e-7 / np.sqrt(frequency) + 5e-8, np.full(81, 3e-8)]
+    total = np.sqrt(sum(part ** 2 for part in parts))
+    write_named(folder / "model_noise.txt", ["frequency_hz", "total"] + SOURCES, np.column_stack([frequency, total] + parts))
+    # a 1 Hz sine of 50 uV amplitude sampled at its peaks, 100 uV peak to peak
+    time = np.arange(2000) / 200
+    write_named(folder / "noise_record.txt", ["time_s", "vref_noise_v"], np.column_stack([time, 50e-6 * np.sin(2 * np.pi * time)]))
+    samples = 0.600 + 0.005 * np.random.default_rng(7).standard_normal(1000)
+    np.savetxt(folder / "model_vref_samples.txt", np.column_stack([samples, samples]),
+               header="untrimmed_v trimmed_v, 1000 samples, seed 7", fmt="%.7g")
+    (folder / "command.log").write_text(f"model: simulating circuit.sp at tt\nvref_error_mv = {offset_mv:.4f}\n"
+                                        f"noise_rms_uv = 35.36\nnoise_pp_uv = {100.0 if pp_uv is None else pp_uv:.1f}\n")
+    return folder
+
+
+def test_model_vref_columns(tmp_path):
+    print("model plot test: model and transistor vref against temperature")
+    temp, model, transistor = plots.read_model_vref(model_folder(tmp_path))
+    assert list(temp) == MODEL_TEMPERATURES
+    assert model[0] == pytest.approx(0.5998) and (model - transistor)[3] == pytest.approx(0.2e-3)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "short row", "no header", "swapped columns", "temperature backwards"])
+def test_bad_model_vref_fails(tmp_path, fault):
+    print(f"model plot test: model_vref.txt {fault}")
+    folder = model_folder(tmp_path)
+    path = folder / "model_vref.txt"
+    lines = path.read_text().splitlines()
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        path.write_text("\n".join(lines[:4] + [lines[4].replace("0.6", "0.G")] + lines[5:]) + "\n")
+    elif fault == "short row":
+        path.write_text("\n".join(lines[:4] + [" ".join(lines[4].split()[:2])] + lines[5:]) + "\n")
+    elif fault == "no header":
+        path.write_text("\n".join(lines[1:]) + "\n")
+    elif fault == "swapped columns":
+        path.write_text(lines[0].replace("model_vref_v transistor_vref_v", "transistor_vref_v model_vref_v") + "\n"
+                        + "\n".join(lines[1:]) + "\n")
+    else:
+        path.write_text("\n".join(lines[:1] + lines[1:][::-1]) + "\n")
+    with pytest.raises(TraceError):
+        plots.read_model_vref(folder)
+
+
+def test_model_noise_sources_by_name(tmp_path):
+    print("model plot test: noise density and its sources")
+    frequency, total, sources = plots.read_model_noise(model_folder(tmp_path))
+    assert list(sources) == ["op-amp", "M1 and its degeneration", "Q2 R1 and R2B"]
+    assert frequency[40] == pytest.approx(100) and sources["Q2 R1 and R2B"][40] == pytest.approx(3e-8)
+    assert total[40] == pytest.approx(np.sqrt(2.4e-7 ** 2 + 6e-8 ** 2 + 3e-8 ** 2))
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "extra field", "no sources", "falling frequency", "negative"])
+def test_bad_model_noise_fails(tmp_path, fault):
+    print(f"model plot test: model_noise.txt {fault}")
+    folder = model_folder(tmp_path)
+    path = folder / "model_noise.txt"
+    lines = path.read_text().splitlines()
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        lines[10] = lines[10] + "x"
+    elif fault == "extra field":
+        lines[10] = lines[10] + " 1e-7"
+    elif fault == "no sources":
+        lines = ["# frequency_hz total"] + [" ".join(line.split()[:2]) for line in lines[1:]]
+    elif fault == "falling frequency":
+        lines[10], lines[11] = lines[11], lines[10]
+    else:
+        lines[10] = lines[10].replace(" ", " -", 1)
+    if fault != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TraceError):
+        plots.read_model_noise(folder)
+
+
+def test_noise_record_peak_to_peak_of_a_sine(tmp_path):
+    print("model plot test: a 50 uV sine reads 100 uV peak to peak")
+    time, noise = plots.read_noise_record(model_folder(tmp_path))
+    assert time[-1] == pytest.approx(9.995)
+    assert plots.peak_to_peak(noise) * 1e6 == pytest.approx(100.0, abs=0.01)
+    assert plots.peak_to_peak(np.array([3.0, -1.0, 2.0])) == 4.0
+    assert plots.peak_to_peak(np.array([-1.0, 3.0, 2.0])) == 4.0
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "time backwards", "third column"])
+def test_bad_noise_record_fails(tmp_path, fault):
+    print(f"model plot test: noise_record.txt {fault}")
+    folder = model_folder(tmp_path)
+    path = folder / "noise_record.txt"
+    lines = path.read_text().splitlines()
+    if fault == "missing":
+        path.unlink()
+    else:
+        if fault == "garbled":
+            lines[100] = lines[100].replace("e-", "e_")
+        elif fault == "time backwards":
+            lines[100], lines[101] = lines[101], lines[100]
+        else:
+            lines[100] += " 0"
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TraceError):
+        plots.read_noise_record(folder)
+
+
+def test_logged_figure_and_its_faults(tmp_path):
+    print("model plot test: noise_pp_uv from the bench's log")
+    folder = model_folder(tmp_path, pp_uv=123.4)
+    assert plots.read_figure(folder / "command.log", "noise_pp_uv") == 123.4
+    assert plots.read_figure(folder / "command.log", "noise_rms_uv") == 35.36
+    log = folder / "command.log"
+    text = log.read_text()
+    log.write_text(text.replace("noise_pp_uv = 123.4", "noise_pp_uv = 12x.4"))
+    with pytest.raises(TraceError, match="not a number"):
+        plots.read_figure(log, "noise_pp_uv")
+    log.write_text(text.replace("noise_pp_uv = 123.4", ""))
+    with pytest.raises(TraceError, match="0 lines"):
+        plots.read_figure(log, "noise_pp_uv")
+    log.write_text(text + "noise_pp_uv = 99.0\n")
+    with pytest.raises(TraceError, match="2 lines"):
+        plots.read_figure(log, "noise_pp_uv")
+    log.unlink()
+    with pytest.raises(TraceError, match="missing"):
+        plots.read_figure(log, "noise_pp_uv")
+
+
+@pytest.mark.parametrize("logged, passes", [(100.4, True), (99.6, True), (100.6, False), (99.4, False), (200.0, False), (50.0, False)])
+def test_record_must_match_the_logged_peak_to_peak(tmp_path, logged, passes):
+    print(f"model plot test: a 100 uV record against noise_pp_uv = {logged}")
+    folder = model_folder(tmp_path / "runs" / "spec" / "model" / "tt", pp_uv=logged)
+    if passes:
+        plots.noise_record_plot(tmp_path / "runs", MODEL_COMMAND, tmp_path)
+        assert (tmp_path / "noise_record.png").stat().st_size < 100_000
+    else:
+        with pytest.raises(TraceError, match="noise_pp_uv"):
+            plots.noise_record_plot(tmp_path / "runs", MODEL_COMMAND, tmp_path)
+    assert folder.is_dir()
+
+
+def test_model_samples_and_seed(tmp_path):
+    print("model plot test: the model's 1,000 untrimmed samples")
+    folder = model_folder(tmp_path)
+    values, seed = plots.read_model_samples(folder)
+    assert len(values) == 1000 and seed == 7
+    assert np.std(values, ddof=1) == pytest.approx(0.005, rel=0.1)
+    path = folder / "model_vref_samples.txt"
+    path.write_text(path.read_text().replace(", seed 7", ""))
+    with pytest.raises(TraceError, match="seed"):
+        plots.read_model_samples(folder)
+    path.write_text(path.read_text().replace("untrimmed_v trimmed_v", "trimmed_v untrimmed_v"))
+    with pytest.raises(TraceError, match="columns"):
+        plots.read_model_samples(folder)
+    path.unlink()
+    with pytest.raises(TraceError, match="missing"):
+        plots.read_model_samples(folder)
+
+
+def test_limit_and_temperature_from_the_limits(tmp_path):
+    print("model plot test: model_agreement limit and the tt temperature")
+    assert plots.spec_limit("model_agreement", "max") > 0
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\ntemp = 27\n\n[[corner]]\nname = "fast_hot"\ntemp = 85\n\n'
+                      '[[spec]]\nname = "vref_typical"\nmax = 0.606\n\n[[spec]]\nname = "model_agreement"\nmax = 1.5\n')
+    assert plots.spec_limit("model_agreement", "max", limits) == 1.5
+    assert plots.corner_temperature("tt", limits) == 27 and plots.corner_temperature("fast_hot", limits) == 85
+    limits.write_text('[[spec]]\nname = "model_agreement"\nmin = 0\n')
+    with pytest.raises(TraceError, match="no max"):
+        plots.spec_limit("model_agreement", "max", limits)
+    limits.write_text('[[spec]]\nname = "model_agreement"\nmax = 1.5 mV\n')
+    with pytest.raises(TraceError):
+        plots.spec_limit("model_agreement", "max", limits)
+    with pytest.raises(TraceError):
+        plots.corner_temperature("nocorner")
+
+
+def test_model_plots_are_small(tmp_path):
+    print("model plot test: model vref and noise plots from made-up traces")
+    for corner in plots.CORNERS:
+        model_folder(tmp_path / "runs" / "spec" / "model" / corner)
+    plots.model_vref_plot(tmp_path / "runs", MODEL_COMMAND, tmp_path)
+    plots.model_noise_plot(tmp_path / "runs", MODEL_COMMAND, tmp_path)
+    for name in ("model_vref.png", "model_noise.png"):
+        picture = tmp_path / name
+        assert 10_000 < picture.stat().st_size < 100_000
+        assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
 def test_drift_plot_is_small(tmp_path):
     print("plots test: a drift plot from made-up traces")
     for corner in plots.CORNERS:
