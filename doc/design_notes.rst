@@ -593,8 +593,12 @@ Yield
    0.582 to 0.618 V before trim and within 1 % after the best code.
 
 Phase margin above 180 degrees
-   The planted fault miller_on_mirror, which moves the nulling resistor onto the load mirror's
-   diode node, first read 337.6 degrees of margin at tt and passed. Its loop gain has a
+   A slip tried as a planted fault, the op-amp's nulling resistor on the load mirror's diode node
+   in place of first, read 337.6 degrees of margin at tt and passed. Its loop gain has a
    right-half-plane pole, so the phase rises from 0 to +158 degrees at crossover, and 180 plus that
-   read as a wide margin. measure/loop.py now brings a margin above 180 degrees below it, so the
-   fault reads -22.4 degrees at tt and -19.6 at fast_hot. The design's own margins do not move.
+   read as a wide margin. measure/loop.py now brings a margin above 180 degrees below it (with a
+   test of such a loop), so the slip reads -22.4 degrees at tt and -19.6 at fast_hot. The design's
+   own margins do not move. The slip is not kept as a fault, because under it the loop bench's
+   operating point at slow_cold fails and its fallback runs 18 minutes. The fault sink_width_slip,
+   an 80 um sink where 8 um was meant, takes its place and fails supply_current at 53.1 uA in one
+   idle run at tt.

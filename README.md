@@ -183,7 +183,7 @@ must each turn a passing item into a failing one.
 | fault | slip | caught by |
 |---|---|---|
 | trim_pins_reversed | the top level wires trim4 to trim0 to the switches in reverse order | model_agreement, since the model's block benches wire the trim cell themselves |
-| miller_on_mirror | the op-amp's nulling resistor lands on the load mirror's diode node | loop_phase_margin (-22.4 degrees at tt) |
+| sink_width_slip | the op-amp's second-stage sink is written 80 um wide where 8 um was meant | supply_current (53.1 uA at tt, with vref stuck near 0.92 V) |
 | npn_ring_untied | the npn cells' substrate rings lose their contacts | layout/rules.py, LU.b (signoff/vitane_core.toml) |
 
 ### Datasheet
