@@ -207,6 +207,40 @@ Slow mismatch samples (open)
    slows this sample, and the next step is a ready load that holds the release at ff, -20 C without
    it.
 
+   Loads of ready without gate tunnelling were then tried, each run by putting the start-up into a
+   copy of a run folder (extracted core, other blocks as schematics). None is taken yet.
+
+   ================================================  ==========================================
+   ready's load                                      result
+   ================================================  ==========================================
+   PMOS 0.15 / 10 um to vss, gate on release         never lets go at -20 C (ss and ff)
+   cap 4 / 4 um, then a 1 / 1 um NMOS on tap_side    12 of 12 start-ups lock, sample 126's first
+   behind one 0.3 / 0.13 um switch on kick_gate      9 us in 8.6 s, draw at fast_hot, 85 C
+                                                     8.70 nA (+0.53 nA)
+   the same with two mirror units                    releases later, at a 0.95 V rail
+   the same with 13 / 13 um from ready to release    locks, the kick comes on at a 0.59 V rail
+   0.5 / 1 um mirror with that cap                   ready swings 0.4 to 0.5 V past the rails
+   that, switch below the mirror                     idle run at fast_hot past 7 minutes
+   that, with an 8 / 8 um coupling cap               stops at 4.99 ms at ss, -20 C
+   mirror and switch returned to release             stops at 6.80 ms at ff, -20 C
+   the same with two stacked switches                stops at 6.80 ms at ff, -20 C
+   1 / 1 um NMOS from ready to release, gate on      12 of 12 lock, but idle sample 12 runs
+   tap_side, no switch                               past 18 minutes
+   that with a 13 / 13 um cap to vss                 idle sample 12 still slow
+   cap 4 / 4 um, 1 / 1 um NMOS on tap_side behind    12 of 12 start-ups lock, sample 126's first
+   two stacked 0.3 / 0.13 um switches on kick_gate   9 us in 15.6 s (302 s now), idle sample 12's
+                                                     first 20 us in 25.8 s, 6 idle samples lock,
+                                                     draw at fast_hot, 85 C 8.31 nA (+0.14 nA)
+   ================================================  ==========================================
+
+   The last is the lead. The sink takes half of the tap side's current, which is the sense
+   current while vref leads va_tap, and the gain load passes three times the sense current once
+   xrail conducts, so xrail's leakage cannot lift ready but xrail conducting can. On the 10 ms ramp
+   at ff, -20 C the kick lets go near a 0.9 V rail. Before it replaces the NMOS gate it needs the
+   40 idle samples, the crossings, the small-signal benches at ss and the recorded runs again, and
+   two changes must be weighed: 0.14 nA more draw at fast_hot, and a kick that comes on near a 0.86
+   V rail after weak attempts at ss, -20 C on the 10 ms ramp, against 0.69 V now.
+
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
    limiter gated by ready made the draw 27 nA at fast_hot, and 0.15/40 um limiters gated by the rails
