@@ -69,13 +69,15 @@ schematics.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (that is, `make check`) on a fresh clone of
-this revision's circuit with an empty HOME, on 2026-12-25. The core is simulated as its extracted
+this revision's circuit with an empty HOME, on 2026-12-26. The core is simulated as its extracted
 layout (Magic's netlist, capacitance only, written by layout/extracted.py) and the op-amp, start-up
 and trim switches as schematics, so the view of every row is "extracted core", except
-model_agreement and noise_0p1_10hz, which come from the Python model's command bench. signoff/vitane.toml and signoff/vitane_crossings.toml ended SIGNOFF OPEN, with every row
-that failed listed in signoff/pending, and signoff/vitane_core.toml ended SIGNOFF PASS. Nothing of
-signoff/vitane.toml is signed off. The locked corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
--20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
+model_agreement and noise_0p1_10hz, which come from the Python model's command bench against the
+same circuit. signoff/vitane.toml and signoff/vitane_core.toml ended SIGNOFF PASS, with both
+circuit faults of signoff/vitane.toml caught. signoff/vitane_crossings.toml ended SIGNOFF OPEN,
+with its one failing row, noise_10k at ff_wcs, listed in signoff/pending. The locked corners are
+tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
+passives). The datasheet, doc/datasheet.rst, gives the full tables and plots.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -95,10 +97,10 @@ signoff/vitane.toml is signed off. The locked corners are tt (1.2 V, 27 C), slow
 | model_agreement | 1.5 mV or less | 0.256 mV | 0.231 mV | 0.302 mV | met (model against extracted core) |
 | noise_0p1_10hz (stretch) | 150 uVpp or less | 191 uVpp | 182 uVpp | 205 uVpp | not met (model), op-amp and M2 flicker |
 
-The whole CI run took 27.0 minutes on 8 cores, with the three configurations side by side. An
-earlier run of the same circuit, while other simulations shared the machine, took 38.6 minutes and
-gave the same figures. The longest single runs are the idle bench's slow mismatch samples and the
-10 ms start-ups (design notes, Start-up, Slow mismatch samples).
+The whole CI run took 33.3 minutes on 8 cores, with the three configurations side by side. The
+model bench and the two circuit faults added about 6 minutes to the 27.0 minutes of the run before
+them, whose figures were the same. The longest single runs are the idle bench's slow mismatch
+samples and the 10 ms start-ups (design notes, Start-up, Slow mismatch samples).
 
 The zero-current detector sits 0.61 V (tt), 0.58 V (slow_cold) and 0.32 V (fast_hot) below its
 threshold at lock, from the idle bench.
@@ -178,12 +180,13 @@ of it because the diode benches find delta-VBE 2.3 % above VT ln 8 (design notes
 ### Faults
 
 Three planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project,
-must each turn a passing item into a failing one.
+must each turn a passing item into a failing one. All three were caught in the CI run above, with
+the figures in the table.
 
 | fault | slip | caught by |
 |---|---|---|
-| trim_pins_reversed | the top level wires trim4 to trim0 to the switches in reverse order | model_agreement, since the model's block benches wire the trim cell themselves |
-| sink_width_slip | the op-amp's second-stage sink is written 80 um wide where 8 um was meant | supply_current (53.1 uA at tt, with vref stuck near 0.92 V) |
+| trim_pins_reversed | the top level wires trim4 to trim0 to the switches in reverse order | model_agreement, 44.6 to 44.9 mV at the three corners, since the model's block benches wire the trim cell themselves |
+| sink_width_slip | the op-amp's second-stage sink is written 80 um wide where 8 um was meant | supply_current, 53.1 uA at tt, with vref stuck near 0.92 V |
 | npn_ring_untied | the npn cells' substrate rings lose their contacts | layout/rules.py, LU.b (signoff/vitane_core.toml) |
 
 ### Datasheet
