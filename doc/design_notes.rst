@@ -233,13 +233,20 @@ Slow mismatch samples (open)
                                                      draw at fast_hot, 85 C 8.31 nA (+0.14 nA)
    ================================================  ==========================================
 
-   The last is the lead. The sink takes half of the tap side's current, which is the sense
-   current while vref leads va_tap, and the gain load passes three times the sense current once
-   xrail conducts, so xrail's leakage cannot lift ready but xrail conducting can. On the 10 ms ramp
-   at ff, -20 C the kick lets go near a 0.9 V rail. Before it replaces the NMOS gate it needs the
-   40 idle samples, the crossings, the small-signal benches at ss and the recorded runs again, and
-   two changes must be weighed: 0.14 nA more draw at fast_hot, and a kick that comes on near a 0.86
-   V rail after weak attempts at ss, -20 C on the 10 ms ramp, against 0.69 V now.
+   The last looked best. The sink takes half of the tap side's current, which is the sense current
+   while vref leads va_tap, and the gain load passes three times the sense current once xrail
+   conducts, so xrail's leakage cannot lift ready but xrail conducting can. On the 10 ms ramp at ff,
+   -20 C the kick lets go near a 0.9 V rail. It also brings two changes to weigh: 0.14 nA more
+   draw at fast_hot, and a kick that comes on near a 0.86 V rail after weak attempts at ss, -20 C
+   on the 10 ms ramp, against 0.69 V now.
+
+   It does not end the slow samples, it moves them. In the idle bench's 40 samples at tt (``signoff
+   sim signoff/vitane.toml idle --corner tt --samples 40 -j 6`` on a patched copy), sample 18 runs
+   in 118 s against 791 s in the CI run, but sample 19 takes 912 s against 86 s, and sample 16 ran
+   past signoff's 30 minutes against 86 s. Its crossings idle runs, the drift at slow_cold
+   (26.95 ppm/C) and 39 of the 40 vref values equal the design's. So what crawls is not the NMOS
+   gate alone but the kick's plateau itself, where the comparator's output and ready sit between
+   the rails, and a fix has to shorten that plateau. The design keeps the NMOS gate.
 
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
