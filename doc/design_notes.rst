@@ -243,10 +243,11 @@ Slow mismatch samples (open)
    It does not end the slow samples, it moves them. In the idle bench's 40 samples at tt (``signoff
    sim signoff/vitane.toml idle --corner tt --samples 40 -j 6`` on a patched copy), sample 18 runs
    in 118 s against 791 s in the CI run, but sample 19 takes 912 s against 86 s, and sample 16 ran
-   past signoff's 30 minutes against 86 s. Its crossings idle runs, the drift at slow_cold
-   (26.95 ppm/C) and 39 of the 40 vref values equal the design's. So what crawls is not the NMOS
-   gate alone but the kick's plateau itself, where the comparator's output and ready sit between
-   the rails, and a fix has to shorten that plateau. The design keeps the NMOS gate.
+   past signoff's 30 minutes against 86 s. Its crossings idle runs and the drift at slow_cold
+   (26.95 ppm/C) pass, and the 39 vref values that finished lie within 6 uV of the design's. So
+   what crawls is not the NMOS gate alone but the kick's plateau itself, where the comparator's
+   output and ready sit between the rails, and a fix has to shorten that plateau. The design keeps
+   the NMOS gate.
 
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
