@@ -99,7 +99,8 @@ passives). The datasheet, doc/datasheet.rst, gives the full tables and plots.
 
 The whole CI run took 33.3 minutes on 8 cores, with the three configurations side by side. The
 model bench and the two circuit faults added about 6 minutes to the 27.0 minutes of the run before
-them, whose figures were the same. The longest single runs are the idle bench's slow mismatch
+them, whose figures were the same. A second clean-clone run, of the commit that only added the
+design notes' last entries, took 30.1 minutes and gave the same values and verdicts. The longest single runs are the idle bench's slow mismatch
 samples and the 10 ms start-ups (design notes, Start-up, Slow mismatch samples).
 
 The zero-current detector sits 0.61 V (tt), 0.58 V (slow_cold) and 0.32 V (fast_hot) below its
