@@ -11,7 +11,6 @@ from model import blocks, noise, spread
 from model.core import ModelError, branch_current, output_voltage, solve, thermal_voltage
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "benches" / "model"
 
 # temperature points, -20 to 85 C
 TEMP_START, TEMP_STOP, TEMP_STEP = -20.0, 85.0, 15.0
@@ -73,7 +72,7 @@ class Run:
 
     def simulate(self, deck, quiet=False, **fields):
         """Write a deck from its template and run it, failing on any ngspice error"""
-        text = (DECKS / deck).read_text().format(**self.fields(**fields))
+        text = (blocks.DECKS / deck).read_text().format(**self.fields(**fields))
         (self.folder / deck).write_text(text)
         log = self.folder / (Path(deck).stem + ".log")
         if not quiet:
@@ -170,13 +169,12 @@ def main():
     circuit = transistor_vref(run)
     ports, mirror, opamp, final = model_vref(run)
     report_dc(run, ports, opamp, final, circuit)
-    noise.report(run, ports, mirror, final, TEMPERATURES)
+    noise.report(run, ports, final, TEMPERATURES)
     if run.corner == "tt" and not run.seed:
         # the specification states mismatch at the typical corner, so the yield runs there
         nearest = int(np.argmin(abs(TEMPERATURES - run.temp_c)))
         solution, point = final[nearest]
-        spread.report(run, blocks.core_at(ports[nearest], point, opamp[nearest]), solution, point,
-                      opamp[nearest])
+        spread.report(run, blocks.core_at(ports[nearest], point, opamp[nearest]), solution, point)
 
 
 if __name__ == "__main__":

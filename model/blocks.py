@@ -7,6 +7,9 @@ import numpy as np
 
 from model.core import Core, Diode, ModelError
 
+# deck templates of the block benches
+DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
+
 # port voltage at which the diodes are off, for the resistors
 RESISTOR_PORT_V = 0.1
 # port voltage for R3, near vref
@@ -119,7 +122,6 @@ class Mirror:
     m2: np.ndarray
     m3: np.ndarray
     m4: np.ndarray
-    vref: np.ndarray
 
     def at_current(self, current):
         """gate, k1, k3, M4's current and the small-signal k1 and k3 where M2 carries a current"""
@@ -144,10 +146,10 @@ def read_mirror(path, temperatures):
     table = read_table(path, 8)
     result = []
     for temp_c, block in zip(temperatures, split_by_temperature(table, temperatures, Path(path).name)):
-        gate, va, vb, vref, m1, m2, m3, m4 = block.T
+        gate, _, _, _, m1, m2, m3, m4 = block.T
         if np.any(np.diff(m2) >= 0):
             raise ModelError(f"mirror.txt at {temp_c:g} C: M2's current does not fall as the gate rises")
-        result.append(Mirror(temp_c, gate, m1, m2, m3, m4, vref))
+        result.append(Mirror(temp_c, gate, m1, m2, m3, m4))
     return result
 
 

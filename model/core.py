@@ -1,6 +1,6 @@
 """Vitane core equations"""
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -147,7 +147,3 @@ def best_trim(vref_untrimmed, target=0.6):
     table = trimmed(np.asarray(vref_untrimmed)[..., None], TRIM_CODES)
     code = np.argmin(np.abs(table - target), axis=-1)
     return code, np.take_along_axis(table, code[..., None], axis=-1)[..., 0]
-
-
-def perturbed(core, **changes):
-    return replace(core, **changes)

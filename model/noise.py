@@ -74,7 +74,7 @@ def band_record(frequency, density, seconds=RECORD_SECONDS, rate=RECORD_RATE_HZ,
     if bins[inside][0] < frequency[0] or bins[inside][-1] > frequency[-1]:
         raise ModelError("the noise spectrum does not cover the band")
     power = np.zeros_like(bins)
-    power[inside] = np.exp(np.interp(np.log(bins[inside]), np.log(frequency), np.log(density ** 2)))
+    power[inside] = power_at(frequency, density, bins[inside])
     generator = np.random.default_rng(seed)
     spectrum = (generator.standard_normal(len(bins)) + 1j * generator.standard_normal(len(bins))) \
         * count * np.sqrt(power * step) / 2
@@ -84,8 +84,12 @@ def band_record(frequency, density, seconds=RECORD_SECONDS, rate=RECORD_RATE_HZ,
 def band_rms(frequency, density, band=BAND_HZ):
     """rms over the band by integrating the density"""
     grid = np.geomspace(band[0], band[1], 2000)
-    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density ** 2)))
-    return float(np.sqrt(np.trapezoid(power, grid)))
+    return float(np.sqrt(np.trapezoid(power_at(frequency, density, grid), grid)))
+
+
+def power_at(frequency, density, points):
+    """Power density at some frequencies, interpolated log against log"""
+    return np.exp(np.interp(np.log(points), np.log(frequency), np.log(density ** 2)))
 
 
 def read_spectrum(path, frequency=None):
@@ -97,7 +101,7 @@ def read_spectrum(path, frequency=None):
     return table[:, 0], table[:, 1]
 
 
-def report(run, ports, mirror, final, temperatures):
+def report(run, ports, final, temperatures):
     """Noise at the corner's temperature, its sources, and the 0.1 to 10 Hz record"""
     pick = lambda values: float(np.interp(run.temp_c, temperatures, values))
     solutions = [solution for solution, _ in final]
@@ -124,7 +128,7 @@ def report(run, ports, mirror, final, temperatures):
 
     parts = contributions(gain, opamp, on, off)
     density = total(parts)
-    spot = lambda values: float(np.exp(np.interp(np.log(SPOT_HZ), np.log(frequency), np.log(values))))
+    spot = lambda values: float(np.sqrt(power_at(frequency, values, SPOT_HZ)))
     print("model: source, density at 10 kHz (nV/rtHz), rms over 0.1 to 10 Hz (uV)")
     for name, part in parts.items():
         print(f"model: {name:26s} {spot(part) * 1e9:7.1f} {band_rms(frequency, part) * 1e6:8.2f}")

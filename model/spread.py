@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks
+from scripts import records
 from model.core import ModelError, best_trim, solve, thermal_voltage
 
 COPIES = 30
@@ -104,22 +105,17 @@ def fraction_inside(values, window):
 
 def read_record(path=RECORD):
     """vref before trim from the recorded 200-sample transistor run, finished samples only"""
-    if not path.exists():
-        raise ModelError(f"the recorded run {path.name} is missing")
-    rows = [line.split(",") for line in path.read_text().splitlines()
-            if line.strip() and not line.startswith("#")]
-    if rows[0] != ["run", "status", "level", "vref_untrimmed_v"]:
-        raise ModelError(f"{path.name} has an unexpected header: {rows[0]}")
-    values = []
-    for row in rows[1:]:
-        if len(row) != 4:
-            raise ModelError(f"{path.name} has a garbled row: {row}")
-        if row[1] == "ok":
-            values.append(float(row[3]))
-    return np.array(values), len(rows) - 1
+    try:
+        table = records.read_csv(path)
+        values = [float(row["vref_untrimmed_v"]) for row in table if row["status"] == "ok"]
+    except records.RecordError as error:
+        raise ModelError(f"the recorded run: {error}") from None
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{Path(path).name} has no readable vref_untrimmed_v in a finished run") from None
+    return np.array(values), len(table)
 
 
-def report(run, core, solution, point, opamp):
+def report(run, core, solution, point):
     """Mismatch copies at the corner, then the 1,000-sample yield and the recorded run beside it"""
     gate = f"{point['gate']:.6f}"
     names = ("va", "vb", "vref", "q2")
@@ -140,7 +136,7 @@ def report(run, core, solution, point, opamp):
     # op-amp copies share one run
     header = run.folder / "header_mismatch_opamps.spice"
     header.write_text(mismatch_header(base, 1))
-    copy = (blocks_folder() / "spread_opamp.sp").read_text()
+    copy = (blocks.DECKS / "spread_opamp.sp").read_text()
     opamps = "".join(copy.format(index=i, bias=f"{point['m4']:.6g}", gate=gate) for i in range(COPIES))
     run.simulate("spread_opamps.sp", header=header, copies=COPIES, va=f"{solution.va:.6f}",
                  gate=gate, opamps=opamps, opamp_vectors=" ".join(f"v(offset_{i})" for i in range(COPIES)))
@@ -166,7 +162,3 @@ def report(run, core, solution, point, opamp):
           f"inside {WINDOW_V[0]} to {WINDOW_V[1]} V, "
           f"{fraction_inside(recorded_trimmed, TRIMMED_WINDOW_V) * 100:.1f} % within 1 % after trim")
     print(f"record_sigma_mv = {np.std(recorded, ddof=1) * 1e3:.3f}")
-
-
-def blocks_folder():
-    return Path(__file__).resolve().parent.parent / "benches" / "model"
