@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim gmid test layout rules check clean records trim-sweep mismatch-200 dips startup-seeds plots datasheet
+.PHONY: all sim gmid test layout layout-picture rules check clean records trim-sweep mismatch-200 dips startup-seeds plots tables datasheet
 
 all: sim
 
@@ -36,6 +36,10 @@ layout: $(SETUP)
 	$(PYTHON_EXE) layout/render.py build/layout/vitane_core.gds build/layout/vitane_core.png 1400 560
 	signoff extract signoff/vitane_core.toml vitane_core -D extracted= --to build/layout/magic
 	$(PYTHON) layout/extracted.py build/layout/magic/vitane_core.spice build/layout/vitane_core_extracted.spice
+
+# the committed picture of the drawn core, for the README and the datasheet
+layout-picture: layout
+	cp build/layout/vitane_core.png doc/vitane_core_layout.png
 
 # the two kit rules that the project measures itself
 rules:

@@ -1,5 +1,6 @@
 * Vitane loop bench
 .include ip/vitane.spice
+.include benches/window.spice
 .options method=gear reltol=1e-4
 
 vsupply supply 0 dc {vdd}
@@ -34,8 +35,8 @@ iprobe 0 vg dc 0 ac 0
 
 .control
 op
-if v(vref) < 0.582 | v(vref) > 0.618
-  echo "error: vref $&v(vref) V is outside 0.582 to 0.618 V, so the operating point is not the locked one"
+if v(vref) < vref_low | v(vref) > vref_high
+  echo "error: vref $&v(vref) V is outside $&vref_low to $&vref_high V, so the operating point is not the locked one"
   quit 1
 end
 set wr_singlescale

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-VREF_WINDOW = (0.582, 0.618)
+from measure.window import read_window
+
+VREF_WINDOW = read_window()
 
 
 class TraceError(ValueError):

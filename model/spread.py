@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks
-from scripts import records
+from measure import records
+from measure.window import read_window
 from model.core import ModelError, best_trim, solve, thermal_voltage
 
 COPIES = 30
 SAMPLES = 1000
 SEED = 7
-WINDOW_V = (0.582, 0.618)
+WINDOW_V = read_window()
 TRIMMED_WINDOW_V = (0.594, 0.606)
 RECORD = Path(__file__).resolve().parent.parent / "records" / "mismatch_200.csv"
 

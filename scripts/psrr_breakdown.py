@@ -127,8 +127,8 @@ def control(names):
     lines = [
         ".control",
         "op",
-        "if v(vref) < 0.582 | v(vref) > 0.618",
-        "  echo \"error: vref $&v(vref) V is outside 0.582 to 0.618 V\"",
+        "if v(vref) < vref_low | v(vref) > vref_high",
+        "  echo \"error: vref $&v(vref) V is outside $&vref_low to $&vref_high V\"",
         "  quit 1",
         "end",
         "let gate_offset = abs(v(xdut.xstartup.vg_zero) - v(xdut.vg))",
@@ -164,6 +164,9 @@ def control(names):
 
 def probe_deck(cells, run_text):
     cells, run_text, names = split_rails(cells, run_text)
+    # The window comes from benches/window.spice, which signoff writes into the deck.
+    if not re.search(r"^\.csparam vref_low=.* vref_high=", run_text, re.MULTILINE):
+        raise BreakdownError("the deck does not give the vref window (benches/window.spice)")
     start = run_text.find(".control")
     end = run_text.find(".endc")
     if start < 0 or end < 0:

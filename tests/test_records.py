@@ -138,3 +138,11 @@ def test_table_without_columns_fails(tmp_path):
         records.read_csv(path)
     with pytest.raises(records.RecordError):
         records.read_csv(tmp_path / "missing.csv")
+
+
+def test_model_and_measurements_import_no_script():
+    print("records test: model/ and measure/ read records through measure/records.py")
+    root = Path(__file__).resolve().parents[1]
+    for path in sorted((root / "model").glob("*.py")) + sorted((root / "measure").glob("*.py")):
+        text = path.read_text()
+        assert "from scripts" not in text and "import scripts" not in text, path.name

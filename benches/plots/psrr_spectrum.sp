@@ -1,5 +1,6 @@
 * Vitane supply rejection spectrum for the datasheet
 .include ip/vitane.spice
+.include benches/window.spice
 .include benches/fixture.spice
 .include benches/nodeset.spice
 
@@ -10,8 +11,8 @@ rsupply supply vdd 10
 
 .control
 op
-if v(vref) < 0.582 | v(vref) > 0.618
-  echo "error: vref $&v(vref) V is outside 0.582 to 0.618 V, so the operating point is not the locked one"
+if v(vref) < vref_low | v(vref) > vref_high
+  echo "error: vref $&v(vref) V is outside $&vref_low to $&vref_high V, so the operating point is not the locked one"
   quit 1
 end
 ac dec 20 1 10meg
