@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from scripts.probe import BreakdownError, bench_folder, run_probe  # noqa: E402
+from scripts.probe import BreakdownError, bench_folder, core_groups, run_probe  # noqa: E402
 
 # Part names of each model family, by kind
 FLICKER = ("flicker", "1overf", "1/f")
@@ -77,24 +77,30 @@ def devices(entries):
     return result
 
 
-def group_of(name):
-    """Group a device path into its block and element, as xcore.xm2 for every unit of M2."""
+def group_of(name, core=None):
+    """Group a device path into its block and element, as xcore.xm2 for every unit of M2.
+
+    core maps the core's instances to their schematic devices (scripts/probe.py), so that an
+    extracted core's numbered instances fall into the same groups as the schematic's.
+    """
     path = re.sub(r"^onoise_[a-z]\.", "", name)
     path = path.removeprefix("onoise_")
     segments = path.split(".")
     if segments[0] == "xdut":
         segments = segments[1:]
+    if core and segments[0] == "xcore" and len(segments) > 1 and segments[1] in core:
+        return f"xcore.{core[segments[1]]}"
     if len(segments) > 1:
         segments = segments[:-1]
     segments = [re.sub(r"_\d+$", "", segment) for segment in segments[:2]]
     return ".".join(segments)
 
 
-def groups(device_table):
+def groups(device_table, core=None):
     """Device powers summed by group, largest first."""
     result = {}
     for name, device in device_table.items():
-        group = result.setdefault(group_of(name), {key: 0.0 for key in device})
+        group = result.setdefault(group_of(name, core), {key: 0.0 for key in device})
         for key, value in device.items():
             group[key] += value
     return dict(sorted(result.items(), key=lambda item: -item[1]["total"]))
@@ -126,8 +132,9 @@ def run(config, corner, frequency, out):
     """Noise bench at the corner through signoff, then the probe deck in its folder."""
     print(f"noise breakdown: {config} at {corner}, {frequency} Hz", flush=True)
     folder = bench_folder(ROOT, config, "noise", corner, out)
+    core = core_groups((folder / "cells.spice").read_text(), (ROOT / "ip" / "vitane_core.spice").read_text())
     (folder / "probe.sp").write_text(probe_deck((folder / "run.sp").read_text(), frequency))
-    return run_probe(folder)
+    return run_probe(folder), core
 
 
 def main():
@@ -139,11 +146,12 @@ def main():
     arguments = parser.parse_args()
 
     out = ROOT / arguments.out / f"{arguments.corner}_{arguments.frequency}"
-    entries = parse_print_all(run(arguments.config, arguments.corner, arguments.frequency, out))
+    output, core = run(arguments.config, arguments.corner, arguments.frequency, out)
+    entries = parse_print_all(output)
     device_table = devices(entries)
     spectrum = entries["onoise_spectrum"][0] ** 2
     flicker = sum(device["flicker"] for device in device_table.values())
-    print(table(groups(device_table), spectrum))
+    print(table(groups(device_table, core), spectrum))
     print(f"flicker share of the power: {flicker / spectrum * 100:.1f} %")
 
 

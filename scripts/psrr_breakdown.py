@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from scripts.probe import BreakdownError, bench_folder, run_probe  # noqa: E402
+from scripts.probe import BreakdownError, bench_folder, core_groups, run_probe  # noqa: E402
 
 # The paths' sum must match the bench's own figure to this many dB.
 CLOSURE_DB = 0.5
@@ -72,20 +72,33 @@ def summary(paths):
     return rows
 
 
-def split_rails(cells, run_text):
-    """Cells and deck with every vdd connection fed through its own zero-volt source."""
+def mirror_row(groups, line):
+    """The mirror row (m1 to m4) of a core line, from its device's schematic group, or None."""
+    words = line.split()
+    group = groups.get(words[0].lower(), "") if words else ""
+    match = re.fullmatch(r"x(m\d+)(?:_degeneration)?", group)
+    return match.group(1) if match else None
+
+
+def split_rails(cells, run_text, schematic=None):
+    """Cells and deck with every vdd connection fed through its own zero-volt source.
+
+    The mirror's rows are found through the schematic's devices (scripts/probe.py), so that the
+    extracted core, whose instances Magic numbers, splits as the schematic does.
+    """
     names = []
+    groups = core_groups(cells, schematic or cells)
 
     def core(match):
         body = match.group(0)
-        rows = sorted(set(re.findall(r"^x(m\d+)_", body, re.MULTILINE)))
+        rows = sorted({row for row in (mirror_row(groups, line) for line in body.splitlines()) if row})
         if not rows:
             raise BreakdownError("no mirror rows in vitane_core")
         lines = []
         for line in body.splitlines():
-            row = re.match(r"x(m\d+)_", line)
+            row = mirror_row(groups, line)
             if row:
-                line = re.sub(r"\bvdd\b", f"vdd_{row.group(1)}", line)
+                line = re.sub(r"\bvdd\b", f"vdd_{row}", line)
             if line.startswith(".ends"):
                 lines += [f"vrail_{row} vdd_{row} vdd dc 0 ac 0" for row in rows]
             lines.append(line)
@@ -162,8 +175,8 @@ def control(names):
     return "\n".join(lines)
 
 
-def probe_deck(cells, run_text):
-    cells, run_text, names = split_rails(cells, run_text)
+def probe_deck(cells, run_text, schematic=None):
+    cells, run_text, names = split_rails(cells, run_text, schematic)
     # The window comes from benches/window.spice, which signoff writes into the deck.
     if not re.search(r"^\.csparam vref_low=.* vref_high=", run_text, re.MULTILINE):
         raise BreakdownError("the deck does not give the vref window (benches/window.spice)")
@@ -179,7 +192,8 @@ def run(config, corner, out):
     """Supply bench at the corner through signoff, then the probe deck in its folder."""
     print(f"supply breakdown: {config} at {corner}", flush=True)
     folder = bench_folder(ROOT, config, "psrr", corner, out)
-    cells, run_text = probe_deck((folder / "cells.spice").read_text(), (folder / "run.sp").read_text())
+    schematic = (ROOT / "ip" / "vitane_core.spice").read_text()
+    cells, run_text = probe_deck((folder / "cells.spice").read_text(), (folder / "run.sp").read_text(), schematic)
     (folder / "probe_cells.spice").write_text(cells)
     (folder / "probe.sp").write_text(run_text.replace(".include cells.spice", ".include probe_cells.spice"))
     return run_probe(folder)

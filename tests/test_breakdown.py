@@ -1,12 +1,15 @@
 """Noise and supply rejection breakdown parsers"""
 
 import math
+from pathlib import Path
 
 import pytest
 
 from scripts.noise_breakdown import BreakdownError as NoiseError
 from scripts.noise_breakdown import devices, groups, parse_print_all, probe_deck
 from scripts.psrr_breakdown import BreakdownError as SupplyError
+from scripts.probe import BreakdownError as ProbeError
+from scripts.probe import core_groups
 from scripts.psrr_breakdown import parse_paths, rejection_db, split_rails, summary
 
 NOISE_TEXT = """\
@@ -155,3 +158,84 @@ def test_split_rails():
     ]
     with pytest.raises(SupplyError):
         split_rails(CELLS.replace("xzero ready vg vref", "xzero ready vg vss"), "rtrim4 vdd trim4 1k\n")
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "breakdown"
+EXTRACTED = (CASES / "extracted_core.spice").read_text()
+SCHEMATIC = (CASES / "schematic_core.spice").read_text()
+EXTRACTED_GROUPS = {
+    "x0": "xr1", "x1": "xr1", "x2": "xr2_upper", "x3": "xr2_upper", "x4": "xr2_lower", "x5": "xr2_lower",
+    "x6": "xr3", "x7": "xr3", "x8": "dummies", "x9": "xm1", "x11": "xm1", "x10": "xm1_degeneration",
+    "x12": "xm1_degeneration", "x13": "xm3", "x14": "xm3_degeneration", "x15": "xq1", "x16": "xq2", "x17": "xq2",
+}
+
+
+def test_extracted_devices_map_to_the_schematic():
+    print("breakdown test: Magic's numbered devices mapped to the schematic's by their nets")
+    assert core_groups(EXTRACTED, SCHEMATIC) == EXTRACTED_GROUPS
+
+
+def test_schematic_maps_to_itself():
+    print("breakdown test: the schematic's devices keep their names")
+    groups = core_groups(SCHEMATIC, SCHEMATIC)
+    assert groups["xr1"] == "xr1" and groups["xm1_2"] == "xm1" and groups["xm1_degeneration_2"] == "xm1_degeneration"
+    assert groups["xq2_002"] == "xq2" and groups["xr2_lower"] == "xr2_lower"
+
+
+def test_string_without_its_tap_label_joins_both_halves():
+    print("breakdown test: R2's tap unnamed in the extraction")
+    groups = core_groups(EXTRACTED.replace("r2_tap", "net_99_1"), SCHEMATIC)
+    assert {groups[name] for name in ("x2", "x3", "x4", "x5")} == {"xr2_lower+xr2_upper"}
+    assert groups["x0"] == "xr1"
+
+
+@pytest.mark.parametrize("garble", [
+    ("X13 vref vg m3_source_1", "X13 vb vg m3_source_1"),
+    ("X2 net_12_5_n0_3 r2_tap", "X2 net_12_5_n0_3 net_99_1"),
+    ("X15 va va vss", "X15 vref vref vss"),
+    (".subckt vitane_core vdd", ".subckt vitane_core_other vdd"),
+])
+def test_extracted_device_without_a_match_fails(garble):
+    print(f"breakdown test: extracted core with {garble[1]!r}")
+    text = EXTRACTED.replace(*garble)
+    assert text != EXTRACTED
+    with pytest.raises(ProbeError):
+        core_groups(text, SCHEMATIC)
+
+
+EXTRACTED_NOISE = """\
+onoise_n.xdut.xcore.x0.nr1 = 3.0e-08
+onoise_n.xdut.xcore.x0.nr1_body thermal noise = 3.0e-08
+onoise_n.xdut.xcore.x1.nr1 = 4.0e-08
+onoise_n.xdut.xcore.x1.nr1_body thermal noise = 4.0e-08
+onoise_n.xdut.xcore.x9.nsg13_lv_pmos = 6.0e-08
+onoise_n.xdut.xcore.x9.nsg13_lv_pmos_flicker = 6.0e-08
+onoise_n.xdut.xcore.x11.nsg13_lv_pmos = 8.0e-08
+onoise_n.xdut.xcore.x11.nsg13_lv_pmos_idid = 8.0e-08
+onoise_q.xdut.xcore.x16.qnpn13g2 = 2.0e-08
+onoise_q.xdut.xcore.x17.qnpn13g2 = 2.0e-08
+onoise_spectrum = 1.1532562595e-07
+"""
+
+
+def test_noise_of_the_extracted_core_groups_by_schematic_device():
+    print("breakdown test: noise of R1's units and M1's units on the extracted core")
+    grouped = groups(devices(parse_print_all(EXTRACTED_NOISE)), core_groups(EXTRACTED, SCHEMATIC))
+    assert list(grouped) == ["xcore.xm1", "xcore.xr1", "xcore.xq2"]
+    assert math.sqrt(grouped["xcore.xr1"]["total"]) == pytest.approx(5e-8)
+    assert math.sqrt(grouped["xcore.xm1"]["total"]) == pytest.approx(1e-7)
+    assert math.sqrt(grouped["xcore.xm1"]["flicker"]) == pytest.approx(6e-8)
+    assert math.sqrt(grouped["xcore.xq2"]["total"]) == pytest.approx(2 ** 0.5 * 2e-8)
+
+
+def test_extracted_rails_split_by_mirror_row():
+    print("breakdown test: rails of the extracted core split by mirror row")
+    cells, _, names = split_rails(EXTRACTED, "rtrim4 vdd trim4 1k\n", SCHEMATIC)
+    lines = cells.splitlines()
+    assert "X9 va vg net_261_18_12_4 vdd_m1 sg13_lv_pmos" in cells
+    assert "X12 vdd_m1 net_270_86_12_4 vss rppd l=0.192m w=0.5u b=0" in lines
+    assert "X14 vdd_m3 m3_source_1 vss rppd l=0.192m w=0.5u b=0" in lines
+    assert "X8 vdd vdd vss rppd l=0.192m w=0.5u b=0" in lines
+    assert "C2 vdd vg 3.1f" in lines
+    assert names == ["@v.xdut.xcore.vrail_m1[acmag]", "@v.xdut.xcore.vrail_m3[acmag]",
+                     "@v.xdut.xopamp.vrail_opamp[acmag]", "@vrail_trim[acmag]"]
