@@ -121,9 +121,13 @@ plots: layout
 		--command model="$(PLOT_MODEL)" || status=1; \
 	exit $$status
 
-# electrical-characteristics table, from the values that signoff run leaves in build/signoff
-datasheet: $(SETUP)
-	$(PYTHON) doc/results_table.py --out doc/datasheet_results.rst
+# the README's results tables and the datasheet's, from the values and start-up runs that signoff run
+# leaves in build/signoff
+tables: $(SETUP)
+	$(PYTHON) doc/results_table.py --out doc/datasheet_results.rst --startup-out doc/datasheet_startup.rst \
+		--readme README.md
+
+datasheet: tables
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Vitane electrical-characteristics table"""
+"""Vitane results tables"""
 
 import argparse
 import csv
+import fnmatch
 import hashlib
 import json
 import math
@@ -13,7 +14,15 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure.records import read_run  # noqa: E402
+
 OUT = "doc/datasheet_results.rst"
+STARTUP_OUT = "doc/datasheet_startup.rst"
+README = "README.md"
+PENDING = "signoff/pending"
+# The start-up bench's figures for the start-up tables, as printed in each run's logs
+STARTUP_FIGURES = ("settle_us", "vref_peak_v", "idd_peak_ua")
 TABLES = [
     ("signoff/vitane.toml", "build/signoff/vitane/spec/values.csv"),
     ("signoff/vitane_crossings.toml", "build/signoff/vitane_crossings/spec/values.csv"),
@@ -51,7 +60,9 @@ def read_config(path, root):
         cells.extend(data.get("cell", []))
 
     load(path)
-    return {"files": files, "corners": [corner["name"] for corner in corners], "corner_entries": corners,
+    top = tomllib.loads((root / path).read_text())
+    return {"name": top.get("name", Path(path).stem), "path": path, "files": files,
+            "corners": [corner["name"] for corner in corners], "corner_entries": corners,
             "rows": rows, "cells": cells}
 
 
@@ -155,7 +166,8 @@ def lines_of(config, values, path):
         about = VIEW_WORDS.sub("", row.get("about", "")).strip()
         if name not in grouped:
             lines.append(base | {"min": "", "typ": "not measured", "max": "", "conditions": about,
-                                 "view": "model" if row["figure"].startswith("model.") else ""})
+                                 "view": "model" if row["figure"].startswith("model.") else "",
+                                 "spec": row, "points": "", "found": {}, "outside": []})
             continue
         for points, group in grouped[name].items():
             found = group["values"]
@@ -168,6 +180,7 @@ def lines_of(config, values, path):
                 "conditions": ", ".join(part for part in (about, points_text(points), corners_text(found)) if part),
                 "view": ", ".join(sorted(group["views"])),
                 "outside": [(corner, value) for corner, value in found.items() if not within(row, value)],
+                "spec": row, "points": points, "found": found,
             })
     return lines
 
@@ -234,15 +247,211 @@ def corner_text(corner):
     return f"{corner['name']} ({', '.join(part for part in parts if part)})"
 
 
-def write(tables, out, root):
+def read_pending(path):
+    """Rows of signoff/pending as (key, reason), a key being NAME:CHECK:ITEM with * allowed."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} does not exist")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise TableError(f"{path}:{number}: a key without a reason: {line!r}")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def pending_reason(pending, config, row):
+    """The first clause of the pending reason that covers a row of a configuration, or None."""
+    item = f"{config['name']}:spec:{row}"
+    for key, reason in pending:
+        if fnmatch.fnmatchcase(item, key) or fnmatch.fnmatchcase(f"{Path(config['path']).stem}:spec:{row}", key):
+            return re.split(r"\s\(|[:;]", reason, maxsplit=1)[0].strip()
+    return None
+
+
+def status_text(line, config, pending):
+    """met, not met or pending, from the values and signoff/pending, naming the corners outside."""
+    reason = pending_reason(pending, config, line["row"])
+    if not line["found"]:
+        return f"pending, {reason}" if reason else "not measured"
+    if not line["outside"]:
+        return "met"
+    corners = ", ".join(corner for corner, _ in line["outside"])
+    if reason:
+        return f"pending, over at {corners}: {reason}" if line["spec"].get("max") is not None and all(
+            value > line["spec"]["max"] for _, value in line["outside"]) else f"pending at {corners}: {reason}"
+    return f"not met at {corners}" + " (stretch)" * bool(line["spec"].get("stretch"))
+
+
+def label_of(line):
+    """Row name with its points or statistic, as settle_ramp_10us, -20 C."""
+    points = line["points"]
+    shown = [part for part in points.split() if not part.startswith("ramp_us=")] if "=" in points else [points]
+    text = points_text(" ".join(shown)) if "=" in points else points
+    return ", ".join(part for part in (line["row"], text) if part)
+
+
+def limit_with_unit(line):
+    limit = line["limit"]
+    if limit == "none" or not line["unit"]:
+        return limit
+    if limit.endswith(" (stretch)"):
+        return limit.removesuffix(" (stretch)") + f" {line['unit']} (stretch)"
+    return f"{limit} {line['unit']}"
+
+
+def markdown_table(config, lines, pending):
+    """The README's table of one configuration: a column for each corner, then view and status."""
+    corners = config["corners"]
+    text = ["| row | limit | " + " | ".join(corners) + " | view | status |",
+            "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for line in lines:
+        cells = [number_text(line["found"][corner]) if corner in line["found"] else "" for corner in corners]
+        text.append(f"| {label_of(line)} | {limit_with_unit(line)} | " + " | ".join(cells)
+                    + f" | {line['view']} | {status_text(line, config, pending)} |")
+    return text
+
+
+FOLDER_POINT = re.compile(r"_([a-z][a-z_]*?)_(-?\d+(?:\.\d+)?)(?=_[a-z]|$)")
+
+
+def split_folder(name, corners):
+    """A run folder's corner and points, as tt_ramp_us_10.0_temp_-20.0 gives tt and its two points."""
+    for corner in sorted(corners, key=len, reverse=True):
+        rest = name[len(corner):]
+        if name.startswith(corner) and (not rest or rest.startswith("_")):
+            points = FOLDER_POINT.findall(rest)
+            if "".join(f"_{key}_{value}" for key, value in points) != rest:
+                raise TableError(f"run folder {name!r}: unparsed points {rest!r}")
+            return corner, {key: float(value) for key, value in points}
+    raise TableError(f"run folder {name!r} names no corner of the configuration ({', '.join(corners)})")
+
+
+def read_startup(run, config):
+    """Each start-up run of a signoff run's folder: corner, ramp, temperature and figures."""
+    base = Path(run) / "spec" / "startup"
+    if not base.is_dir():
+        raise TableError(f"{base} does not exist, so the run left no start-up runs")
+    runs = []
+    for folder in sorted(path for path in base.iterdir() if path.is_dir()):
+        corner, points = split_folder(folder.name, config["corners"])
+        if "ramp_us" not in points or "temp" not in points:
+            raise TableError(f"start-up run {folder.name} does not name its ramp and temperature")
+        figures, status = read_run(folder)
+        entry = {"corner": corner, "ramp_us": points["ramp_us"], "temp": points["temp"], "status": status}
+        if status == "ok":
+            missing = [name for name in STARTUP_FIGURES if name not in figures]
+            if missing:
+                raise TableError(f"start-up run {folder.name} printed no {', '.join(missing)}")
+            entry |= {name: figures[name] for name in STARTUP_FIGURES}
+        runs.append(entry)
+    if not runs:
+        raise TableError(f"{base} holds no runs")
+    return runs
+
+
+def ramp_text(ramp_us):
+    return f"{ramp_us / 1000:g} ms" if ramp_us >= 1000 else f"{ramp_us:g} us"
+
+
+def startup_rows(runs, config):
+    """Header and rows of the start-up table: a line for each corner and temperature, columns by ramp."""
+    ramps = sorted({run["ramp_us"] for run in runs})
+    places = sorted({(run["corner"], run["temp"]) for run in runs},
+                    key=lambda place: (config["corners"].index(place[0]), place[1]))
+    header = ["corner, temperature"]
+    for ramp in ramps:
+        header += [f"{ramp_text(ramp)} ramp: settling (us)", "peak vref (V)", "peak supply current (uA)"]
+    rows = []
+    for corner, temp in places:
+        cells = [f"{corner}, {temp:g} C"]
+        for ramp in ramps:
+            found = [run for run in runs if (run["corner"], run["temp"], run["ramp_us"]) == (corner, temp, ramp)]
+            if not found:
+                cells += ["not run"] * 3
+            elif found[0]["status"] != "ok":
+                cells += ["failed"] * 3
+            else:
+                cells += [f"{found[0]['settle_us']:.1f}", f"{found[0]['vref_peak_v']:.3f}", f"{found[0]['idd_peak_ua']:.1f}"]
+        rows.append(cells)
+    return header, rows
+
+
+def peak_text(runs):
+    """A sentence with the largest vref and supply current of the start-up runs, and any failed run."""
+    finished = [run for run in runs if run["status"] == "ok"]
+    sentences = []
+    if finished:
+        where = lambda run: f"{run['corner']}, {run['temp']:g} C, {ramp_text(run['ramp_us'])} ramp"  # noqa: E731
+        vref = max(finished, key=lambda run: run["vref_peak_v"])
+        current = max(finished, key=lambda run: run["idd_peak_ua"])
+        sentences.append(f"The peak vref during start-up is {vref['vref_peak_v']:.3f} V ({where(vref)}) and the "
+                         f"peak supply current {current['idd_peak_ua']:.1f} uA ({where(current)}).")
+    failed = [run for run in runs if run["status"] != "ok"]
+    if failed:
+        sentences.append(f"{len(failed)} of {len(runs)} start-up runs failed: " + "; ".join(
+            f"{run['corner']}, {run['temp']:g} C, {ramp_text(run['ramp_us'])} ramp ({run['status']})" for run in failed) + ".")
+    return " ".join(sentences)
+
+
+def startup_markdown(runs, config):
+    header, rows = startup_rows(runs, config)
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(row) + " |" for row in rows]
+    return text
+
+
+def startup_rst(runs, config, source, stamp):
+    header, rows = startup_rows(runs, config)
+    text = [f".. Generated by doc/results_table.py (make tables) from {source}. Do not edit.", ""]
+    text += [f"From the startup bench of ``signoff run {config['path']}``, written {stamp} (extracted core).", ""]
+    text += [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        text.append(f"   * - {cells[0]}")
+        text.extend(f"     - {cell}" for cell in cells[1:])
+    return text + ["", peak_text(runs), ""]
+
+
+BLOCK = "<!-- begin results: {name} -->"
+BLOCK_END = "<!-- end results: {name} -->"
+
+
+def replace_block(text, name, lines, source):
+    """The README with the lines between its markers for the named block, which must appear once."""
+    begin, end = BLOCK.format(name=name), BLOCK_END.format(name=name)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"the README has no single pair of markers {begin} and {end}")
+    note = f"<!-- Generated by doc/results_table.py (make tables) from {source}. Do not edit. -->"
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n" + "\n".join([note] + lines) + "\n" + end + tail
+
+
+def stamp_of(path):
+    return datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def write(tables, out, root, readme=None, startup_out=None, pending_path=None):
+    """Every generated table, each from its run, written only once all of them could be made."""
     sections, sources = [], []
-    for config_path, values_path in tables:
+    pending = read_pending(root / (pending_path or PENDING))
+    readme_path = root / readme if readme else None
+    readme_text = None
+    if readme_path:
+        if not readme_path.is_file():
+            raise TableError(f"{readme_path} does not exist")
+        readme_text = readme_path.read_text()
+    startup_text = None
+    for number, (config_path, values_path) in enumerate(tables):
         print(f"results table: reading {config_path} and {values_path}")
         config = read_config(config_path, root)
         values = read_values(root / values_path)
         check_inputs(root / values_path, root)
         lines = lines_of(config, values, values_path)
-        stamp = datetime.fromtimestamp((root / values_path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        stamp = stamp_of(root / values_path)
         corners = [corner_text(corner) for corner in config["corner_entries"]]
         title = f"signoff run {config_path}"
         sections += [title, "-" * len(title), ""]
@@ -250,9 +459,26 @@ def write(tables, out, root):
         if TYPICAL not in config["corners"]:
             sections += [f"These corners do not include {TYPICAL}, so typ is empty."]
         sections += [""] + rst_table(lines) + ["", outside_text(lines), ""]
-        sources.append(" and ".join([", ".join(config["files"]), values_path]))
+        source = " and ".join([", ".join(config["files"]), values_path])
+        sources.append(source)
         measured = sum(line["typ"] != "not measured" for line in lines)
         print(f"results table: {len(lines)} lines, {measured} measured")
+
+        if readme_text is not None:
+            table = markdown_table(config, lines, pending)
+            table += ["", f"From `signoff run {config_path}`, values written {stamp}. {outside_text(lines)}"]
+            readme_text = replace_block(readme_text, config["name"], table, source)
+        # The start-up tables come from the first configuration, the locked corners.
+        if number == 0 and (readme_text is not None or startup_out):
+            run = (root / values_path).parent.parent
+            runs = read_startup(run, config)
+            startup_source = f"the startup runs in {Path(values_path).parent.parent / 'spec' / 'startup'}"
+            startup = startup_markdown(runs, config)
+            startup += ["", f"From the startup bench of `signoff run {config_path}`, written {stamp}. {peak_text(runs)}"]
+            if readme_text is not None:
+                readme_text = replace_block(readme_text, f"{config['name']} startup", startup, startup_source)
+            startup_text = startup_rst(runs, config, startup_source, stamp)
+            print(f"results table: {len(runs)} start-up runs")
     text = [f".. Generated by doc/results_table.py from {'; '.join(sources)}. Do not edit.", ""]
     text += ["Electrical characteristics", "==========================", ""]
     text += [
@@ -266,6 +492,12 @@ def write(tables, out, root):
     ]
     Path(out).write_text("\n".join(text + sections))
     print(f"results table: written to {out}")
+    if startup_out:
+        Path(startup_out).write_text("\n".join(startup_text))
+        print(f"results table: written to {startup_out}")
+    if readme_path:
+        readme_path.write_text(readme_text)
+        print(f"results table: tables rewritten in {readme_path}")
 
 
 def main(argv=None):
@@ -273,10 +505,14 @@ def main(argv=None):
     parser.add_argument("--table", nargs=2, action="append", metavar=("CONFIG", "VALUES"),
                         help="a configuration and the values.csv of its run, relative to the root")
     parser.add_argument("--root", default=str(ROOT), help="the project's root")
-    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--out", default=OUT, help="the datasheet's results table")
+    parser.add_argument("--startup-out", help=f"the datasheet's start-up table ({STARTUP_OUT})")
+    parser.add_argument("--readme", help=f"the README whose marked tables are rewritten ({README}), relative to the root")
+    parser.add_argument("--pending", default=PENDING, help="the pending list, relative to the root")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.table or TABLES, arguments.out, Path(arguments.root))
+        write(arguments.table or TABLES, arguments.out, Path(arguments.root), arguments.readme,
+              arguments.startup_out, arguments.pending)
     except TableError as error:
         print(f"results table: error: {error}", file=sys.stderr)
         return 1

@@ -79,6 +79,7 @@ with its one failing row, noise_10k at ff_wcs, listed in signoff/pending. The lo
 tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
 passives). The datasheet, doc/datasheet.rst, gives the full tables and plots.
 
+<!-- begin results: vitane -->
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | vref_typical | 0.594 to 0.606 V | 0.6007 V | | | met |
@@ -96,6 +97,7 @@ passives). The datasheet, doc/datasheet.rst, gives the full tables and plots.
 | supply_current | 22 uA or less | 16.9 uA | | | met |
 | model_agreement | 1.5 mV or less | 0.256 mV | 0.231 mV | 0.302 mV | met (model against extracted core) |
 | noise_0p1_10hz (stretch) | 150 uVpp or less | 191 uVpp | 182 uVpp | 205 uVpp | not met (model), op-amp and M2 flicker |
+<!-- end results: vitane -->
 
 The whole CI run took 33.3 minutes on 8 cores, with the three configurations side by side. The
 model bench and the two circuit faults added about 6 minutes to the 27.0 minutes of the run before
@@ -112,6 +114,7 @@ During start-up the kick holds vg low until the comparator sees the diodes condu
 the rail for a few microseconds and the supply current peaks. The kick then lets go of vg over tens
 of microseconds. From the startup bench in the same run:
 
+<!-- begin results: vitane startup -->
 | corner, temperature | 10 us ramp: settling (us) | peak vref (V) | peak supply current (uA) | 10 ms ramp: peak vref (V) | peak supply current (uA) |
 |---|---|---|---|---|---|
 | tt, -20 C | 14.3 | 0.943 | 52.0 | 0.647 | 20.4 |
@@ -120,6 +123,7 @@ of microseconds. From the startup bench in the same run:
 | slow_cold, 85 C | 31.3 | 0.816 | 37.5 | 0.604 | 15.6 |
 | fast_hot, -20 C | 10.6 | 1.064 | 77.6 | 0.622 | 20.2 |
 | fast_hot, 85 C | 15.9 | 1.027 | 80.7 | 0.599 | 18.5 |
+<!-- end results: vitane startup -->
 
 So the peak vref during start-up is 1.064 V (fast_hot, -20 C) and the peak supply current
 80.7 uA (fast_hot, 85 C), both on the 10 us ramp. On every 10 ms ramp the core locks before the
@@ -132,6 +136,7 @@ signoff/vitane_crossings.toml runs the same benches at three crossings of the sp
 ranges, ff_wcs (ff, 1.32 V, 85 C, wcs passives), ss_bcs (ss, 1.08 V, -20 C, bcs passives) and
 fast_low (ff, 1.08 V, 85 C, bcs passives), with the specification's limits.
 
+<!-- begin results: vitane_crossings -->
 | row | limit | ff_wcs | ss_bcs | fast_low | status |
 |---|---|---|---|---|---|
 | vref_crossings | 0.582 to 0.618 V | 0.6056 V | 0.5979 V | 0.5977 V | met |
@@ -142,6 +147,7 @@ fast_low (ff, 1.08 V, 85 C, bcs passives), with the specification's limits.
 | noise_10k | 400 nV/rtHz or less | 410 | 312 | 383 | pending, over at ff_wcs |
 | drift | 60 ppm/C or less | 42.0 | 4.3 | 6.0 | met |
 | psrr_1k | 40 dB or more | 48.4 dB | 50.1 dB | 40.7 dB | met |
+<!-- end results: vitane_crossings -->
 
 These come from `signoff run signoff/vitane_crossings.toml` in the same CI run, with the same
 view. The zero-current detector sits 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V (fast_low) below
@@ -211,7 +217,8 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | `make check` | the same set-up, then the gm/ID tables from ngspice sweeps, pytest, the core's layout and rule script, and `signoff run` on each configuration in signoff/ |
 | `make records` | the recorded runs below, too long for CI, with RECORD_JOBS ngspice runs at a time (3 unless you set it) |
 | `make plots` | the datasheet's plots in doc/plots, from simulations in build/plots and the recorded tables |
-| `make datasheet` | the datasheet's results table, from the values of the last `make check` |
+| `make tables` (or `make datasheet`) | the README's results tables and the datasheet's results and start-up tables, from the values and start-up runs of the last `make check` |
+| `make layout-picture` | the drawn core's picture, doc/vitane_core_layout.png |
 
 `make check` is the test command that CI runs. Everything it builds lands in build/ and is never
 committed. The block benches benches/opamp_open_loop.sp and benches/resistor_drift.sp are run by hand
