@@ -26,7 +26,10 @@ STARTUP_FIGURES = ("settle_us", "vref_peak_v", "idd_peak_ua")
 TABLES = [
     ("signoff/vitane.toml", "build/signoff/vitane/spec/values.csv"),
     ("signoff/vitane_crossings.toml", "build/signoff/vitane_crossings/spec/values.csv"),
+    ("signoff/vitane_core.toml", "build/signoff/vitane_core/spec/values.csv"),
 ]
+# checks of a drawn block that its README table lists, in this order
+LAYOUT_CHECKS = ("drc", "lvs", "pex", "spec", "faults")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 WHERE = re.compile(r"(?P<corner>[A-Za-z_]\w*)(?:,\s*(?P<statistic>\S.*)|(?P<points>(?:\s+\w+=\S+)*))")
@@ -40,7 +43,7 @@ class TableError(Exception):
 
 def read_config(path, root):
     """Corners, rows and cells of a configuration and the files it includes."""
-    corners, rows, cells = [], [], []
+    corners, rows, cells, benches = [], [], [], []
     files = []
 
     def load(name):
@@ -58,10 +61,13 @@ def read_config(path, root):
         corners.extend(data.get("corner", []))
         rows.extend(data.get("spec", []))
         cells.extend(data.get("cell", []))
+        benches.extend(data.get("bench", []))
 
     load(path)
     top = tomllib.loads((root / path).read_text())
-    return {"name": top.get("name", Path(path).stem), "path": path, "files": files,
+    kind = next((kind for kind in (tomllib.loads((root / name).read_text()).get("kind") for name in files) if kind), None)
+    return {"name": top.get("name", Path(path).stem), "path": path, "files": files, "kind": kind,
+            "benches": [bench["name"] for bench in benches],
             "corners": [corner["name"] for corner in corners], "corner_entries": corners,
             "rows": rows, "cells": cells}
 
@@ -430,6 +436,29 @@ def replace_block(text, name, lines, source):
     return head + begin + "\n" + "\n".join([note] + lines) + "\n" + end + tail
 
 
+def checks_table(values_path):
+    """The layout checks of a drawn block's run, from its report.json: status, items and notes."""
+    report = Path(values_path).parent.parent / "report.json"
+    try:
+        checks = json.loads(report.read_text())["checks"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise TableError(f"{report} is not a signoff report with checks") from None
+    text = ["| check | status | result |", "|---|---|---|"]
+    for name in LAYOUT_CHECKS:
+        check = checks.get(name) if isinstance(checks, dict) else None
+        if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
+            raise TableError(f"{report} has no {name} check with a status and items")
+        words = [f"{item['name']}: {item['text']}" for item in check["items"]]
+        words += [f"note: {note}" for note in check.get("notes", [])]
+        text.append(f"| {name} | {check['status']} | {'; '.join(words)} |")
+    figures = json.loads(report.read_text()).get("figures", {})
+    if not isinstance(figures, dict) or not all(isinstance(value, (int, float)) for value in figures.values()):
+        raise TableError(f"{report} has figures that are not numbers")
+    if figures:
+        text.append("| figures | | " + "; ".join(f"{name} = {value:.6g}" for name, value in figures.items()) + " |")
+    return text
+
+
 def stamp_of(path):
     return datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -445,7 +474,7 @@ def write(tables, out, root, readme=None, startup_out=None, pending_path=None):
             raise TableError(f"{readme_path} does not exist")
         readme_text = readme_path.read_text()
     startup_text = None
-    for number, (config_path, values_path) in enumerate(tables):
+    for config_path, values_path in tables:
         print(f"results table: reading {config_path} and {values_path}")
         config = read_config(config_path, root)
         values = read_values(root / values_path)
@@ -468,8 +497,13 @@ def write(tables, out, root, readme=None, startup_out=None, pending_path=None):
             table = markdown_table(config, lines, pending)
             table += ["", f"From `signoff run {config_path}`, values written {stamp}. {outside_text(lines)}"]
             readme_text = replace_block(readme_text, config["name"], table, source)
-        # The start-up tables come from the first configuration, the locked corners.
-        if number == 0 and (readme_text is not None or startup_out):
+            if config["kind"] == "analog":
+                report = Path(values_path).parent.parent / "report.json"
+                checks = checks_table(root / values_path)
+                checks += ["", f"From `signoff run {config_path}`, written {stamp}, on the extracted layout."]
+                readme_text = replace_block(readme_text, f"{config['name']} checks", checks, str(report))
+        # The start-up tables come from the first configuration with a startup bench, the locked corners.
+        if startup_text is None and "startup" in config["benches"] and (readme_text is not None or startup_out):
             run = (root / values_path).parent.parent
             runs = read_startup(run, config)
             startup_source = f"the startup runs in {Path(values_path).parent.parent / 'spec' / 'startup'}"
@@ -492,6 +526,8 @@ def write(tables, out, root, readme=None, startup_out=None, pending_path=None):
     ]
     Path(out).write_text("\n".join(text + sections))
     print(f"results table: written to {out}")
+    if startup_out and startup_text is None:
+        raise TableError("no configuration with a startup bench, so there is no start-up table")
     if startup_out:
         Path(startup_out).write_text("\n".join(startup_text))
         print(f"results table: written to {startup_out}")
