@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry records a failure met while designing Vitane, its cause and its fix. Figures are from
-simulations at the corner named, on the schematic unless the entry or its section names the
-extracted core.
+Each entry records a failure met while designing Vitane, its cause and its fix, in a few lines.
+Figures are from simulations at the corner named, on the schematic unless the entry or its section
+names the extracted core. The design's current figures are in the README and the datasheet, whose
+tables doc/results_table.py writes from the run.
 
 Core
 ----
@@ -62,8 +63,11 @@ Operating point at fast_hot
    The bench sets rshunt=1e12 and a nodeset.
 
 PSP gate noise
-   The kit's PSP model gives a white gate noise term worth about 60 % of the thermal noise,
-   whatever the source impedance. Every noise budget must allow for it.
+   A budget that added the kit's PSP igig term on top of the channel noise counted about 60 % too
+   much for the input pair. In PSP103 the channel's white noise is split into idid and igig, and
+   their sum is the whole of it. One pair device at 1.5 uA, gm/ID 24.8, with its gate on a stiff
+   source gives 542 and 382 fA/rtHz, which combine to 663 fA/rtHz, against 693 fA/rtHz from 2 q ID
+   (benches/pair_noise.sp, tt). The budgets take idid and igig together as the channel noise.
 
 Start-up
 --------
@@ -321,81 +325,7 @@ Trim sweep by operating point
 Layout
 ------
 
-layout/vitane_core.py draws the core with gdstk and writes build/layout/vitane_core.gds. It reads
-every unit count and size from ip/vitane_core.py, so a change there moves the layout. The kit's
-npn13G2 comes from sg13g2_pr.gds, and the rppd, rsil and PMOS cells from the kit's PCells through
-layout/pcells.py, one at a time. `make layout` draws the GDS and its picture
-(doc/vitane_core_layout.png is a copy of it) and writes the netlist that signoff simulates.
-
-.. image:: vitane_core_layout.png
-
-Floorplan, from left to right, above a channel of Metal3 tracks that carries every net and the
-port labels at its left end:
-
-================  ========================================================================
-Block             Arrangement
-================  ========================================================================
-npn array         14 x 14 npn13G2 at 7.0 x 7.4 um: 12 x 12 active units in a ring of 52
-                  dummies. Q1's 16 units sit on rows and columns 1, 4, 7 and 10 of the 12,
-                  so their centroid is the array's. Emitters on Metal3 rows, anodes on Metal4.
-rppd array        26 rows of 0.5 x 1 um units at 0.8 x 2.2 um: 35 column pairs, each a string
-                  that runs up one column and down the next, spread over the array in
-                  proportion to each resistor's units (R1, R2A, R2B, R3 and the five trim
-                  segments), two dummy columns at each end and a dummy row above and below.
-rsil sections     the rsil part of each resistor, cut into equal segments under 55 um
-PMOS mirror       m1 m2 m3 m3 m4 m3 m2 m1 between two dummies in one well, with the 192 um
-                  degeneration resistors in rows below, dummies at both ends
-================  ========================================================================
-
-Dummies are tied: npn dummies have base, collector and emitter on vss, rppd dummies are joined to
-vss, PMOS dummies to vdd. Each npn13G2's pSD ring carries a row of contacts on both sides into its
-emitter row, and ptap strips run above and below the npn array, above the rppd array and the rsil
-sections and under the mirror's resistors. An ntap strip ties the mirror's well.
-
-Three odd unit counts (m3 has 3, m4 has 1) can't all share one centroid in a row. M1 and M2 share
-the array's centre exactly, M3's lies a sixth of a pitch to one side of it and M4's half a pitch to
-the other side.
-
-Results, from the extracted layout, `signoff run signoff/vitane_core.toml -j 1` (about 30 s):
-
-=========================  ==========================================================
-Item                       Result
-=========================  ==========================================================
-size                       457.8 x 123.4 um, 56,483 um2
-DRC (kit's KLayout deck)   0 errors; density and antenna rules not run
-LVS (Magic and Netgen)     match, 13 ports, 2,195 devices before merging
-wiring                     2,553 fF kept of Magic's 3,285 fF (layout/extracted.py)
-mirror_ratio               7.981 (slow_cold) to 7.991, limit 7.92 to 8.08
-layout/rules.py            0 violations, farthest N+ 1.73 um from a tie
-=========================  ==========================================================
-
-mirror_ratio is the core's supply current over M4's current with M4 wired as the mirror's diode
-through 10 kohm into 330 kohm (benches/core_alone.sp). The eight units must carry equal currents
-within 1 %, because the M3 to M1 ratio sets VREF directly and a 1 % error is 6 mV, a third of the
-18 mV that vref_corners allows either side. The figure is the same on the schematic (7.987 at tt,
-`signoff sim signoff/vitane_core.toml core_alone --schematic`), because Magic's extraction holds no
-wire resistance.
-
-signoff/vitane.toml simulates the same extracted core in every bench, and ip/vitane.spice and the
-loop bench no longer carry the core's estimated wire loads. With the first cut's sizes the extracted
-core put 153 fF on vg against the 40 fF estimate, and the idle bench at tt (`signoff sim signoff/vitane.toml idle --corner
-tt`) gives 0.60069 V and 16.91 uA on the extracted core against 0.60072 V and 16.91 uA on the
-schematic, and takes about 70 s a run against 30 s. On the extracted core at tt, noise_10k is
-396.4 nV/rtHz and the loop crosses over at 243 kHz with 83.2 degrees of margin. Without the wire
-loads the schematic run at tt, 85 C stops with 'timestep too small' in Q1 at 8.8 us, so schematic
-runs of the top level are no longer a reference for transients.
-
-A trial copy with 1.5 um rppd units, four M3 units and 70 R1 units drew a layout that passed DRC
-and LVS with no change to the script.
-
-layout/rules.py measures two rules of the kit on the GDS: every part of an N+ area outside a well
-within 20 um of a contacted pSD tie (LU.b), and the space beside a wide line (0.22 um on Metal1
-wider than 0.3 um, 0.24 um on Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um
-where width and run pass 10 um, 5 um on TopMetal2 wider than 5 um over a run above 50 um). `make
-rules` runs it, and it fails on a missing, garbled or empty layout and on any diagonal metal edge,
-which it can't measure. The kit's own LU.b covers only transistors' N+, so the npn collectors are
-checked by this script alone. The planted fault npn_ring_untied removes the contacts from the npn
-rings, which leaves the middle rows 50 um from a tie, and the script reports it.
+The README (Layout) describes the drawn core, its floorplan and its checks.
 
 pSD gaps between npn cells
    The first run of the deck gave 364 pSD.b errors: the npn13G2 cells' pSD rings at 7.0 x 7.4 um
@@ -418,11 +348,10 @@ Solver stall on the extracted core
    Magic's netlist holds 12,600 capacitors, most of them couplings of a few aF between resistor
    units. With them ngspice's default solver did not finish the core's operating point in 5
    minutes, while without capacitors it took 1.8 s. layout/extracted.py leaves out every
-   capacitor under 1 fF, and the operating point takes 1.7 s. With the first cut's sizes that kept 74 % of the
-   capacitance and at least 95 % on every port net (vg 153 of 158 fF), and 78 % with today's. An idle run at tt took 68 s at 1 fF,
-   69 s with no capacitors and about twice as long at 0.1 fF. The script also leaves out the 648
-   dummies whose terminals all lie on one net, as LVS does. signoff simulates that netlist in both
-   configurations.
+   capacitor under 1 fF, and the operating point takes 1.7 s. That keeps 78 % of the capacitance
+   (74 % with the first cut's sizes, and at least 95 % on every port net). An idle run at tt took
+   68 s at 1 fF, 69 s with no capacitors and about twice as long at 0.1 fF. The script also leaves
+   out the 648 dummies whose terminals all lie on one net, as LVS does.
 
 Self-heating in the extracted core
    Magic writes each npn13G2 without the schematic's selft=0, so the kit's self-heating came back.
@@ -430,217 +359,149 @@ Self-heating in the extracted core
    stopped unfinished after 8 minutes. layout/extracted.py gives every npn13G2 selft=0, as the
    schematic has it.
 
+
+Estimated wire loads
+   The first cut's schematic carried estimated wire loads, 40 fF on vg among them, where the
+   extracted core put 153 fF. Every bench of signoff/vitane.toml now simulates the extracted core,
+   and ip/vitane.spice and the loop bench carry no estimates. Without them the schematic run at tt,
+   85 C stops with 'timestep too small' in Q1 at 8.8 us, so schematic runs of the top level are no
+   reference for transients.
+
 Noise and PSRR
 --------------
 
-The breakdowns below come from ``scripts/noise_breakdown.py`` and ``scripts/psrr_breakdown.py``
-on the schematic. The noise script runs the noise bench's deck with a one-point summary and sorts
-``print all`` by device, taking each device's total and splitting it into flicker, white (channel
-thermal, shot, resistor thermal), induced gate noise (PSP igig) and gate current. The supply script
-feeds each vdd connection (each mirror row, the op-amp, the trim pin's pull-up, the start-up rail)
-through its own zero-volt source and injects 1 V at 1 kHz on one at a time. It also holds the gate
-of the start-up's xzero at DC through 1 Gohm and 1 F, so that xzero's share is the difference.
+``scripts/noise_breakdown.py`` runs the noise bench's deck with a one-point summary and sorts
+``print all`` by device, splitting each device's total into flicker, white (channel thermal, shot,
+resistor thermal), PSP igig and gate current. ``scripts/psrr_breakdown.py`` feeds each vdd
+connection (each mirror row, the op-amp, the trim pin's pull-up, the start-up rail) through its own
+zero-volt source and injects 1 V at 1 kHz on one at a time, with the gate of the start-up's xzero
+held at DC so that xzero's share is the difference. Both run on the extracted core, mapping Magic's
+numbered devices back to the schematic's by the nets on their terminals (scripts/probe.py).
 
-First cut, noise at 10 kHz
-   At fast_hot the total is 421 nV/rtHz, 26 % of the power flicker (``python3
-   scripts/noise_breakdown.py --corner fast_hot``, schematic). The ff_wcs crossing gives 446.
+First cut over the noise limit
+   noise_10k was 421 nV/rtHz at fast_hot and 446 at ff_wcs, 26 % of the power flicker (schematic).
+   The mirror and its degeneration gave 39 % of the power, the op-amp 38 % and the core's resistors
+   and diodes 22 %. M2 led with 206 nV/rtHz, 150 of it flicker, because its noise current reaches
+   vref with 1.6 k R3 against 0.6 k R3 for M1. The mirror units became 8 / 8 um over 192 um of rppd
+   degeneration in place of 4 / 8 um over 96 um, which brought fast_hot to 383 and ff_wcs to 405
+   (schematic). The gate stays within 21 mV of the first cut's, so the start-up's sense copy sees
+   the same VSG.
 
-   ===================== ======= ======= ======= ======= ======
-   device                fast_hot (nV/rtHz)              ff_wcs
-   --------------------- ------------------------------- ------
-   \                     total   flicker white   gate    total
-   ===================== ======= ======= ======= ======= ======
-   M2 (2 units)          206     150     128     60      214
-   op-amp load, each     141     74      106     56      148
-   R1                    136     6       136     0       148
-   op-amp pair, each     122     48      95      60      126
-   M3 (3 units)          107     78      67      31      112
-   M2 degeneration       94      5       94      0       107
-   Q1                    76      1       76      0       82
-   M1 (2 units)          75      54      46      22      78
-   Q2                    68      0       68      0       73
-   R2B                   70      3       70      0       76
-   M3 degeneration       49      2       49      0       56
-   R3                    48      6       47      0       52
-   ===================== ======= ======= ======= ======= ======
+Op-amp changes not taken
+   A degenerated op-amp load would add about a MOS load's noise within the 0.53 V of load headroom
+   at slow_cold. A four-unit op-amp tail with loads twice as wide and a 16 pF Miller capacitor gave
+   355 at fast_hot and 376 at ff_wcs for 3 uA more, but the start-up then never released at
+   fast_hot (vref 0.807 V, 61.5 uA after the 10 us ramp), and the small-signal operating points
+   hung on the vg guess within 10 mV at slow_cold and ss_bcs. A 1:1 mirror with that tail gave 352
+   at ff_wcs with the same trouble. These attempts changed several things at once.
 
-   The mirror and its degeneration give 39 % of the power, the op-amp 38 %, the core's resistors
-   and diodes 22 %. M2 weighs most because its noise current reaches vref with 1.6 k R3 against
-   0.6 k R3 for M1. Gate noise is a quarter of the pair's power and a sixth of the load's.
+noise_10k at ff_wcs (open)
+   410.4 nV/rtHz at the ff_wcs crossing against 400 (``python3 scripts/noise_breakdown.py --config
+   signoff/vitane_crossings.toml --corner ff_wcs``, extracted core), 14.9 % of the power flicker.
+   The op-amp gives 46 % of the power and the mirror with its degeneration 28 %:
 
-First cut, noise at 10 Hz and 1 Hz
-   At fast_hot the density is 6.83 uV/rtHz at 10 Hz and 21.6 uV/rtHz at 1 Hz, all of it flicker.
-   M2 gives 48 % of that power, M3 13 %, M1 6 %, the op-amp loads 23 % and the pair 10 %, so the
-   mirror carries two thirds.
+   ======================  =========  =======  =======  =======
+   source, ff_wcs          total      flicker  white    igig
+   \                       (nV/rtHz)
+   ======================  =========  =======  =======  =======
+   op-amp load, p side     149.7      75.9     113.9    60.4
+   R1                      149.1      6.5      148.9    0
+   op-amp load, n side     143.9      73.0     109.6    58.1
+   M2 (2 units)            134.8      80.7     96.6     48.3
+   op-amp pair, each       127.7      47.7     100.1    63.4
+   M2 degeneration         125.1      6.0      124.9    0
+   Q1                      82.8       2.4      82.8     0
+   Q2                      74.2       1.1      74.2     0
+   ======================  =========  =======  =======  =======
 
-First cut, PSRR at 1 kHz
-   At the ff_wcs crossing the probe deck gives 39.7 dB (``python3 scripts/psrr_breakdown.py
-   --config signoff/vitane_crossings.toml --corner ff_wcs``, schematic). xzero carries 6.7 mV/V
-   of the 10.4 mV/V, and with its gate held at DC the rest is 3.7 mV/V, 48.7 dB. The rest splits,
-   in phase with vref, into the mirror's drain-voltage gap (M3 against M1 and M2, 2.6 mV/V), the
-   trim pin's pull-up to vdd through the bit 4 switch (1.2 mV/V), the M4 row that feeds ibn
-   (1.0 mV/V), the op-amp's own rail (-1.3 mV/V) and the start-up rail (0.1 mV/V). The op-amp's
-   rail and the mirror rows each carry about 13.5 mV/V in quadrature, the loop's error at 1 kHz,
-   which cancels between them. At fast_hot the figure is 42.1 dB with 4.3 mV/V from xzero.
+   At tt (``--corner tt``) the same breakdown gives 355.2 nV/rtHz with R1 (130.9) the largest
+   source. The fix is open: the op-amp current and pair where they buy most.
 
-Noise fix
-   The mirror units are 8 / 8 um with 192 um of rppd degeneration (about 100 kohm, 150 mV) in place
-   of 4 / 8 um with 96 um. The wider unit runs nearer weak inversion, so the gate voltage stays within
-   21 mV of the first cut's at every corner and the start-up's sense copy sees the same VSG, while
-   the degeneration lowers gm and the doubled area lowers flicker. On a unit bench at 1.5 uA the
-   unit's noise current falls to 0.6 of its power at 10 kHz and 0.3 at 10 Hz. noise_10k falls from
-   421 to 383 nV/rtHz at fast_hot and from 446 to 405 at ff_wcs (schematic), which misses the
-   360 target and, at ff_wcs, the 400 limit.
+First cut, supply rejection
+   At the ff_wcs crossing psrr_1k was 39.7 dB (schematic). xzero carried 6.7 mV/V of the 10.4 mV/V,
+   because it was not off at lock, and with its gate held at DC the rest gave 48.7 dB. The detector
+   was made 0.15 / 0.13 um (Start-up, Zero-current detector on at lock). With it ff_wcs gives
+   49.2 dB and fast_hot 49.6 dB with xzero's gate held at DC.
 
-   A degenerated op-amp load was weighed and not taken, because within the 0.53 V of load headroom
-   at slow_cold the resistor's own noise is about that of a MOS load.
+Supply rejection at fast_low (open)
+   psrr_1k at fast_low (ff, 1.08 V, 85 C, bcs) is 40.67 dB, 0.67 dB above its limit, with 9.26 mV/V
+   at vref (``python3 scripts/psrr_breakdown.py --config signoff/vitane_crossings.toml --corner
+   fast_low``, extracted core). xzero plays no part (7.6 uV/V). The mirror rows give 14.3 mV/V at
+   46 degrees, from the drain-voltage gap of M3 against M1 and M2, and the op-amp's rail 10.1 mV/V
+   at -95 degrees, the loop's error at 1 kHz, which partly cancels them. M4's row gives 1.5 mV/V and
+   the trim pin 0.27 mV/V. The fix is open: a mirror unit that buys at least 3 dB there and loses
+   nothing elsewhere.
 
-   An op-amp tail of four bias units, with loads twice as wide and a 16 pF Miller capacitor, gave 355
-   at fast_hot and 376 at ff_wcs for 3 uA more (20.0 uA at tt). It is not taken, because the start-up
-   then never releases at fast_hot: after the 10 us ramp the idle run ends with vref at 0.807 V, 61.5
-   uA from the supply and 20 uA injected by the start-up. With the first cut's op-amp the same core
-   locks there (0.5991 V, 18.5 uA). The four-unit tail also made the small-signal benches' operating
-   point depend on the vg guess within 10 mV at slow_cold and ss_bcs.
+Sink-bias filter below ten times
+   The filter's corner, on the kit's rppd and cap_cmim alone, is 32 kHz at tt and 26 to 40 kHz over
+   the corners and crossings, only 4.8 (fast_hot) to 7.7 (slow_cold) times below the loop
+   crossovers of 141 to 204 kHz. An 11 pF capacitor met ten times, but the idle run at tt then
+   stopped with 'timestep too small' at the start-up's kick edge at 9.4 us. The filter stays at
+   0.98 Mohm and 5 pF, with 75 to 87 degrees of margin.
 
-   A 1:1 mirror (four units each for M1, M2 and M3 at 1.15 uA, R1 43 and R2 353 units) with that tail
-   gave 352 nV/rtHz at ff_wcs, with the same operating-point trouble. It is not taken either.
-
-Sink-bias filter
-   The filter stays at 0.98 Mohm and 5 pF. Its corner, measured on the kit's rppd and cap_cmim alone,
-   is 32 kHz at tt and 26 to 40 kHz over the corners and crossings, so it sits only 4.8 (fast_hot) to
-   7.7 (slow_cold) times below the loop crossovers of 141 to 204 kHz, not ten. An 11 pF capacitor
-   (86 x 86 um, 12 to 18 kHz, ratio 10.6 or more) met the ratio, but the idle run at tt then stopped
-   with 'timestep too small' at the start-up's kick edge at 9.4 us, where the 5 pF filter locks. The
-   margins are 75 to 87 degrees with the 5 pF filter.
-
-Supply rejection
-   The design above keeps the first cut's paths. With xzero's gate held at DC, ff_wcs gives 49.2 dB and
-   fast_hot 49.6 dB.
-   At fast_low (ff, 1.08 V, 85 C, bcs) xzero plays no part, and the 40.6 dB there comes from the
-   mirror's drain-voltage gap, M3 against M1 and M2 (9.9 mV/V in phase with vref, 14.3 mV/V in all),
-   less 0.9 mV/V from the op-amp's rail. The 43 dB target is missed there, at fast_hot (41.7 dB, 4.3
-   mV/V of it from xzero in the first cut) and at ff_wcs (40.5 dB).
-
-Low-frequency noise
-   At fast_hot the density is now 4.95 uV/rtHz at 10 Hz and 15.6 uV/rtHz at 1 Hz, all of it flicker,
-   against 6.83 and 21.6 in the first cut (``python3 scripts/noise_breakdown.py --corner fast_hot
-   --frequency 10``, schematic, with the 11 pF filter, which does not move it). The op-amp now carries 62 % of that power (loads 43 %, pair
-   19 %) and the mirror 37 % (M2 27 %, M3 7 %, M1 4 %), so the chopped op-amp is the next step for the
-   0.1 to 10 Hz band.
-
-Figures of this revision
-   Schematic, ``signoff sim signoff/vitane.toml BENCH --corner C`` and the same with
-   signoff/vitane_crossings.toml for the crossings.
-
-   ========= ========= ======== ====== ======== ======= =======
-   corner    noise_10k psrr_1k  margin drift    vref    idd
-   \         nV/rtHz   dB       deg    ppm/C    V       uA
-   ========= ========= ======== ====== ======== ======= =======
-   tt        355       51.0     81     20.1     0.6007  16.9
-   slow_cold 331       48.3     87     27.0     0.6027  15.6
-   fast_hot  383       41.7     76     13.9     0.5991  18.5
-   ff_wcs    407       40.5     84     45.3     0.6059  15.9
-   ss_bcs    312       50.1     stop   stop     0.5980  18.0
-   fast_low  383       40.6     75     6.0      0.5978  18.3
-   ========= ========= ======== ====== ======== ======= =======
-
-   At ss_bcs the loop and drift benches' operating points do not converge from their guess (stopped
-   after 2 minutes in gmin and source stepping).
+Low-frequency noise over the stretch target
+   In the first cut the density at fast_hot was 6.83 uV/rtHz at 10 Hz and 21.6 at 1 Hz, all
+   flicker, two thirds of it from the mirror. The wider mirror units bring it to 4.95 and 15.6
+   (``python3 scripts/noise_breakdown.py --corner fast_hot --frequency 10``, schematic), and the
+   op-amp now carries 62 % of that power (loads 43 %, pair 19 %) and the mirror 37 % (M2 27 %). A
+   chopped op-amp is the next step for the 0.1 to 10 Hz band.
 
 Model
 -----
 
 model/ builds VREF(T) and the noise at vref from block benches that ``python3 -m model.bench``
-runs at the corner (benches/model/), then simulates the whole circuit over the same temperatures.
-The figures below are from ``signoff sim signoff/vitane.toml model --corner tt,slow_cold,fast_hot``
-on this revision (block benches and whole circuit on the extracted core, other blocks as
-schematics).
+runs at the corner (benches/model/), then simulates the whole circuit over the same temperatures
+(``signoff sim signoff/vitane.toml model --corner tt,slow_cold,fast_hot``, extracted core, other
+blocks as schematics).
 
 The op-amp's servo balanced at a false point
    The op-amp bench holds out at the core's vg by driving inp from a servo. A linear servo (a VCVS
-   of gain 100, then 10) balanced with inp at 4.9 V above inn and out at 0 V at every temperature,
-   a real solution of the circuit with the input pair far out of range, and Newton found it first.
-   The servo is now bounded to 20 mV by a tanh, so that solution no longer exists. It leaves out
-   below its target by about the offset, which moves the offset it reads by under 1 uV.
+   of gain 100, then 10) balanced with inp 4.9 V above inn and out at 0 V at every temperature, a
+   real solution with the input pair far out of range, which Newton found first. The servo is now
+   bounded to 20 mV by a tanh, so that solution no longer exists. It moves the offset it reads by
+   under 1 uV.
 
 Many mismatch copies in one run
    Forty copies of the core and forty op-amps in one deck had not finished their first operating
-   point after ten minutes, and thirty core copies alone took over three minutes for theirs, in
-   gmin stepping. One copy alone takes 2.2 seconds for all three operating points, and four
-   copies take 25 seconds whether or not they share their sources. The mismatch bench now runs one core copy a run with its own seed (30 runs), and the
-   30 op-amp copies, which are small, together.
+   point after ten minutes, and thirty core copies alone took over three minutes, in gmin
+   stepping, while one copy takes 2.2 seconds. The mismatch bench runs one core copy a run with its
+   own seed (30 runs), and the 30 op-amp copies, which are small, together.
 
 Bracket of the locked state
-   The model solves for Q2's current by bisection. With the mismatch draws of the yield estimate,
-   one sample in 64 starved Q1 near zero current, so Q1's VBE less va was negative there as well
-   as above lock and the bracket failed. The solver now takes the crossing at the highest current
-   on a grid over the diode table, which is the locked state.
+   The model solves for Q2's current by bisection. In one sample in 64 of the yield estimate Q1 was
+   starved near zero current, so Q1's VBE less va was negative there as well as above lock and the
+   bracket failed. The solver now takes the crossing at the highest current on a grid over the
+   diode table, which is the locked state.
 
 Resistors read at 0.1 V
    The resistors are read with the diodes off, at 0.1 V, where Q2 takes 16 pA at fast_hot against
-   0.3 uA in R2B. A bare rppd reads 1.5e-4 higher at 0.6 V than at 0.2 V, which would move vref by
-   under 0.1 mV. The agreement below holds without a correction.
+   0.3 uA in R2B. A bare rppd reads 1.5e-4 higher at 0.6 V than at 0.2 V, under 0.1 mV at vref, so
+   the model's agreement holds without a correction.
 
-Agreement
-   ========= ============== ============ ================= ===============
-   corner    vref_error_mv  at 25 C      first-order gap   model 10 kHz
-   \         (largest)      (mV)         (mV, largest)     (nV/rtHz)
-   ========= ============== ============ ================= ===============
-   tt        0.256          0.023        10.2              353.6 (355)
-   slow_cold 0.231          0.019        9.5               330.7 (331)
-   fast_hot  0.302          0.028        10.5              384.6 (386)
-   ========= ============== ============ ================= ===============
+First-order equation 10 mV off
+   VREF from 1.5 R3 (VT ln 8 / R1 + VBE / R2) at the model's VBE stands 4.0 mV (-20 C) to 10.2 mV
+   (85 C) from the transistors at tt. delta-VBE carries nearly all of it: 54.66 mV at 25 C against
+   VT ln 8 = 53.43 mV, 5.8 mV at vref, while M3 / M2 moves from 1.5012 to 1.4988 over temperature
+   and the op-amp's offset of 71 uV adds 0.4 mV. The model takes delta-VBE, the mirror ratio and the
+   offset from block benches at the same corner.
 
-   The difference is 17 to 28 uV up to 40 C and grows above 55 C to its largest at 85 C, with the
-   model low, as leakage into the loop would make it. The block benches hold no start-up, whose
-   four pins carry 0.26 nA at tt and 85 C, worth about 0.03 mV, so that alone does not explain it.
-   The figures in brackets are the noise bench's .noise.
+Model low above 55 C
+   The model's difference from the transistors is 17 to 28 uV up to 40 C and grows above 55 C to
+   its largest at 85 C, with the model low, as leakage into the loop would make it. The block
+   benches hold no start-up, whose four pins carry 0.26 nA at tt and 85 C, worth about 0.03 mV, so
+   that alone does not explain it. The source is not isolated.
 
-   The first-order gap is VREF from 1.5 R3 (VT ln 8 / R1 + VBE / R2) at the model's VBE. At tt it
-   is 4.0 mV at -20 C, 6.2 mV at 25 C and 10.2 mV at 85 C, and delta-VBE carries nearly all of it:
-   54.66 mV at 25 C against VT ln 8 = 53.43 mV (5.8 mV at vref), while M3 / M2 moves from 1.5012
-   to 1.4988 over temperature (+0.5 to -0.5 mV) and the op-amp's offset of 71 uV adds 0.4 mV.
-
-Noise from 0.1 to 10 Hz
-   The model adds the op-amp's input noise, the short-circuit noise current of va, vb and vref with
-   the mirror on and off (the difference is the mirror branch's share), through
-   vref = Zr k3 (vn - Za ia + Zb ib) / (k1 Za - Zb) + Zr ir. At tt Za is 19.0 kohm, Zb 53.2 kohm,
-   Zr 132.5 kohm and the op-amp's gain to vref 5.80.
-
-   ========================= =============== ================
-   source, tt                10 kHz          0.1 to 10 Hz
-   \                         (nV/rtHz)       (uV rms)
-   ========================= =============== ================
-   op-amp, input referred    228.4           24.22
-   M2 and its degeneration   167.0           16.98
-   Q2, R1 and R2B            160.4           1.43
-   M3 and its degeneration   87.9            8.93
-   Q1 and R2A                75.3            0.41
-   M1 and its degeneration   59.8            6.08
-   R3 and the trim switches  47.3            1.30
-   total                     353.6           31.55
-   ========================= =============== ================
-
-   A seeded 10 s record of that spectrum, band-limited to 0.1 to 10 Hz, has 191 uV peak to peak at
-   tt, 182 at slow_cold and 205 at fast_hot, against the 150 uVpp stretch target. The op-amp gives
-   59 % of the band's power and M2 29 %, so a chopped op-amp is the step that buys most, then a
-   larger M2. The stretch row gates nothing and is left unmet.
-
-Yield
-   From 30 mismatch copies at tt the sigmas are 0.745 mV in series with Q1, 0.264 mV with Q2
-   (the ratio is the square root of 8, as the unit counts ask), 0.31 mV of op-amp offset, 0.30 %
-   on R1, 0.12 % on R2A and R2B, 0.19 % on R3 and 0.12 to 0.14 % on the mirror ratios. The
-   model's 1,000 samples give 5.01 mV, against 4.76 mV over the 194 finished samples of the
-   recorded transistor run and 4.59 mV over the idle bench's 40. Every sample of both lies inside
-   0.582 to 0.618 V before trim and within 1 % after the best code.
+Op-amp noise gain
+   The plan referred the op-amp's noise to vref with k R3 / R1, 4.2, a quarter below the real
+   gain. The model adds the op-amp's input
+   noise and the short-circuit noise currents of va, vb and vref, with the mirror on and off,
+   through vref = Zr k3 (vn - Za ia + Zb ib) / (k1 Za - Zb) + Zr ir. At tt Za is 19.0 kohm, Zb
+   53.2 kohm and Zr 132.5 kohm, so the op-amp's gain to vref is 5.80.
 
 Phase margin above 180 degrees
    A slip tried as a planted fault, the op-amp's nulling resistor on the load mirror's diode node
    in place of first, read 337.6 degrees of margin at tt and passed. Its loop gain has a
-   right-half-plane pole, so the phase rises from 0 to +158 degrees at crossover, and 180 plus that
-   read as a wide margin. measure/loop.py now brings a margin above 180 degrees below it (with a
-   test of such a loop), so the slip reads -22.4 degrees at tt and -19.6 at fast_hot. The design's
-   own margins do not move. The slip is not kept as a fault, because under it the loop bench's
-   operating point at slow_cold fails and its fallback runs 18 minutes. The fault sink_width_slip,
-   an 80 um sink where 8 um was meant, takes its place and fails supply_current at 53.1 uA in one
-   idle run at tt.
+   right-half-plane pole, so the phase rises to +158 degrees at crossover. measure/loop.py now
+   brings a margin above 180 degrees below it, with a test of such a loop, and the slip reads -22.4
+   degrees at tt. It is not kept as a fault, because its loop bench's operating point at slow_cold
+   fails and the fallback runs 18 minutes. sink_width_slip takes its place.

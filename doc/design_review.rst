@@ -218,3 +218,125 @@ plan alone. The fixes below are in the design as it stands, and two of the findi
        2.3 % above VT ln 8 at 25 C, 5.8 of the 6.2 mV gap.
      - row model_agreement, 0.26, 0.23 and 0.30 mV at tt, slow_cold and fast_hot, and the fault
        trim_pins_reversed, which the model must miss
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The design with the drawn core, the model and the datasheet was read as a designer would: a
+clean-clone CI run, the start-up's nodes through power-up, sagging rails and both trim extremes,
+the noise and supply rejection broken down at the crossings on the extracted core with trial
+variants in a copy, and the loop with 0 to 100 pF on vref. Findings 27 to 29 are fixed in this
+revision. For 20 to 26 the fix and cover columns give what the finding asks for, and the design as
+it stands does not have them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At every release, release rises to the rail in under 1 us and couples through xready_cap
+       (about 240 fF) onto ready, which floats at that moment. At fast_hot, 85 C, on the 10 us ramp
+       ready reaches 1.796 V on a 1.32 V rail, and 1.96 V at ff_wcs, -20 C. The Schmitt trigger's
+       NMOS gates see 1.96 V on 1.2 V oxide, and xgain_load_4's drain junction to its well is
+       forward-biased.
+     - serious
+     - No node is driven beyond its rails: a release edge that does not couple onto a floating
+       node, or ready driven at that moment.
+     - a bench or probe that prints the largest excursion of every start-up node beyond its rails
+       over power-up and dips, at every corner and crossing, as a row of the project's own (0.1 V
+       or less)
+   * - 21
+     - At slow_cold, untrimmed, with the rail falling from 1.08 to 0.82 V and staying there, the
+       kick comes back at 1.07 ms. ready, with no designed pull-down while the kick is on, creeps
+       from 0.11 to 0.515 V over 6.5 ms, the start-up releases, vref falls to 0.459 V and the kick
+       returns, every 6.7 ms. At 0.80 V (slow_cold) and 0.76 V (ff, -20 C) the Schmitt trigger sits
+       halfway for 20 ms.
+     - serious
+     - Every node that decides the release is driven by the circuit while the kick is on, not held
+       by leakage or tunnelling, so a steady rail gives at most one change of state and never parks
+       the trigger between its thresholds.
+     - a recorded sag run (rail down to 0.95, 0.90 and 0.82 V, held 20 ms, at slow_cold and ff,
+       -20 C) that counts kicks and shows the trigger's input at a rail
+   * - 22
+     - The comparator alone, core nets held at their locked values, 40 mismatch samples at
+       slow_cold: release at vref - va_tap = 38.9 +/- 5.7 mV and re-arm at 7.6 +/- 4.4 mV (31
+       samples, 9 stopped at the trigger's edge), not the 60 and 24 mV of its comments. At code
+       11111, ff, -20 C, 10 us ramp, the dip after release leaves 34.9 mV, 4.3 sigma from re-arming.
+     - moderate
+     - Comments give the measured thresholds, and the margin to re-arming after release is at
+       least 6 sigma at every code and corner.
+     - a start-up block bench that prints release and re-arm thresholds over 40 samples at
+       slow_cold and ff, -20 C, recorded
+   * - 23
+     - At code 11111, fast_hot, -20 C, 10 ms ramp, ngspice stops with 'timestep too small' at
+       6.05 ms (rail 0.80 V) as the kick lets go. The six slow mismatch samples crawl on the same
+       plateau, and the dip bench stops with 1 us edges, which the datasheet then excludes from its
+       operating conditions.
+     - moderate
+     - A kick that comes on and lets go without a stiff plateau, found in the circuit and not by
+       loosening the simulator, and no operating condition excluded to hide a stop.
+     - the 10 ms start-up at codes 00000 and 11111 at slow_cold and fast_hot, both temperature
+       ends, recorded; 200 of 200 mismatch samples; the dip bench with 1 us edges, recorded
+   * - 24
+     - noise_10k at ff_wcs, 410 nV/rtHz, is listed out of reach, but a third op-amp tail unit with
+       24 / 8 um loads gives 390 and that with a 60 / 8 um pair 377 (292 to 377 at six corners,
+       margin at least 65.8 degrees). The recorded attempts changed three things at once.
+     - serious
+     - The op-amp current and pair where they buy most, aiming at 360 nV/rtHz at every corner and
+       crossing.
+     - row noise_10k in signoff/vitane.toml and signoff/vitane_crossings.toml, with the
+       out-of-reach line gone from signoff/pending
+   * - 25
+     - psrr_1k at fast_low (ff, 1.08 V, 85 C, bcs) is 40.67 dB, 0.67 dB above its limit. M3 sits
+       0.114 V above saturation (gds 82.8 nS), M1 and M2 0.208 V (44.7 nS). 16 / 8 um mirror units
+       buy 4.4 dB, 32 / 8 um 6 dB, and a cascode needs 0.32 V where M3 has 0.337 V.
+     - serious
+     - A mirror unit that buys at least 3 dB at fast_low and loses nothing elsewhere, aiming at
+       43 dB at every corner and crossing.
+     - row psrr_1k in signoff/vitane.toml and signoff/vitane_crossings.toml
+   * - 26
+     - The small-signal benches can start in the kick-on state. benches/nodeset.spice guesses vg at
+       vdd - 0.7 V, while at slow_cold the locked value is vdd - 0.755 V, and with the noise fix of
+       24 the slow_cold noise and PSRR operating points settled with vref at 0.829 V. The loop
+       bench keeps its own copy of the guesses, which has drifted.
+     - moderate
+     - Operating points that start from the locked state at each corner, and one set of guesses
+       for every bench.
+     - every small-signal bench at every corner and crossing after the changes of 24 and 25
+   * - 27
+     - scripts/psrr_breakdown.py stopped on the extracted core ("no mirror rows in vitane_core"),
+       and scripts/noise_breakdown.py grouped devices by Magic's instance numbers, so R1, the
+       second-largest source at ff_wcs, never appeared.
+     - moderate
+     - Both scripts map Magic's numbered devices back to the schematic's by the nets on their
+       terminals (scripts/probe.py), so they group the extracted core as they group the schematic.
+     - tests/test_breakdown.py, on a small netlist in Magic's form
+       (tests/cases/breakdown/extracted_core.spice): the known mapping, noise grouped by schematic
+       device, the rails split by mirror row, and devices that match nothing failing
+   * - 28
+     - The design notes budgeted PSP gate noise as about 60 % extra, but in PSP103 the igig term
+       is part of the channel noise. A pair device with its gate on a stiff source gives 546 and
+       345 fA/rtHz that combine to 646, against 648 from the textbook.
+     - minor
+     - The design notes (Op-amp, PSP gate noise) state that the igig and idid terms together make
+       the channel noise, and no budget adds igig on top.
+     - reading of the design notes
+   * - 29
+     - The design notes' table of this revision's figures contradicted the README (fast_hot PSRR
+       41.7 against 48.9 dB, the loop at ss_bcs "stop" against 77.1 degrees). Figures were typed
+       in several places by hand, and the vref window stood in 11.
+     - minor
+     - The vref window stands in benches/window.spice alone, which the benches include and
+       measure/window.py reads for the scripts and the model. The README's results tables and the
+       datasheet's come from the run's values by doc/results_table.py (``make tables``). The design
+       notes keep failures and their causes, not tables of current figures.
+     - tests/test_window.py (the reader's known values, garbled and missing files, the benches'
+       check lines in ngspice), tests/test_results_table.py (a whole-run case, missing markers and
+       garbled runs failing), and reading
+
+.. open: 20, 21, 22, 23, 24, 25, 26
