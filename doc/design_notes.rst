@@ -79,93 +79,68 @@ limiter on va_tap lets the kick go over microseconds. The figures below are from
 core with the other blocks as schematics unless an entry says otherwise.
 
 No kick from zero current
-   The kit's NMOS off leakage is far above the PMOS subthreshold current, so the comparator output
-   first defaulted to "released" and the start-up never kicked. The comparator now has three vref
-   units against one va_tap unit, so that equal inputs count as a kick.
+   The kit's NMOS off leakage is far above the PMOS subthreshold current, so the comparator first
+   defaulted to "released" and never kicked. It now has three vref units against one va_tap unit,
+   so that equal inputs count as a kick.
 
 No kick in the cold
-   A leakage stack that held ready low in the zero-current state worked at 85 C but not at -20 C,
-   where the core stayed at zero current through the whole 10 ms ramp at tt. The stack was replaced
-   by an NMOS with its gate on vg and its source on vref, which conducts in strong inversion in that
-   state.
+   A leakage stack that held ready low at zero current worked at 85 C but not at -20 C, where the
+   core stayed off through the whole 10 ms ramp at tt. An NMOS with its gate on vg and its source
+   on vref, in strong inversion in that state, replaced it.
 
 Zero-current detector on at lock
-   That NMOS was 0.3 / 8 um. With vref under its source its threshold is only 0.16 V at fast_hot,
-   while vg - vref is +0.074 V at lock, so it carried 1.3 nA into vref and passed supply ripple to it.
-   The detector is now 0.15 / 0.13 um, whose halo raises the threshold to 0.40 V at fast_hot, under
-   a 0.15 / 16 um limiter that keeps it from kicking again on the dip of vref after a release. The
-   margin below is the model's threshold less VGS at lock, from the idle bench.
+   That NMOS, 0.3 / 8 um, has a threshold of only 0.16 V at fast_hot with vref under its source,
+   while vg - vref is +0.074 V at lock, so it carried 1.3 nA into vref and passed supply ripple to
+   it (0.084 V of margin). It is now 0.15 / 0.13 um, whose halo raises the threshold to 0.40 V at
+   fast_hot, under a 0.15 / 16 um limiter that keeps it from kicking again on the dip of vref after
+   a release. Its margin at lock, the model's threshold less VGS from the idle bench, is 0.61 V
+   (tt), 0.58 V (slow_cold), 0.32 V (fast_hot), 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V
+   (fast_low), and the start-up exchanges at most 2.07 nA (ff_wcs) with the core's four nets.
 
 Kick against the op-amp (four attempts)
-   The first kick was a 4 / 0.13 um stack that sinks about 1 mA. It held vg at 2 mV, so vref
-   followed the rail while it was on (1.15 V for 8.9 us at fast_hot), and ngspice stopped at its
-   edge at tt, 85 C on the 10 us ramp and in 8 of 40 idle mismatch samples.
-   The second attempt made the kick a 0.15 / 8 um device, about 2 uA, behind a soft gate of 0.6 pF
-   and two limiters, on the argument that the op-amp has no tail current in the zero-current state.
-   The operating point at slow_cold then showed a state that the review had not named. With the
-   diodes off, vref at 0.19 V and va at 0.33 V, the op-amp is biased through ibn and holds vg at
-   0.51 V against 2 uA. The comparator asks for a kick, which is too weak to end that state. This
-   state is where ngspice's transient fallback of the operating point settled, so every
-   small-signal bench at slow_cold failed its window.
-   The third attempt, a follower that lifts va, the op-amp's inverting input, during the kick, left
-   no operating point at slow_cold at all and was dropped.
-   A stack of W/L near 1 (two 1 / 0.5 um) ended that state at slow_cold, but at fast_hot the
-   op-amp held vg at 0.13 to 0.27 V against it, wound up, and threw vg to the rail at each
-   release, so the block cycled between kick and release with a period near 25 us. Two 2 / 0.13 um
-   locked everywhere at 60 us but cycled in some mismatch samples.
-   The kick is back to the first cut's two 4 / 0.13 um. What ended its stop at tt, 85 C was charge
-   on the trigger's, the release's and the hold loop's inner nodes, about 10 fF of MOS gate each.
-   cap_cmim there, 15 fF each, ended the stop as well but kept the operating point at ss from
-   converging, so every small-signal bench at slow_cold failed its window.
+   The first kick, two 4 / 0.13 um sinking about 1 mA, held vg at 2 mV, so vref followed the rail
+   (1.15 V for 8.9 us at fast_hot), and ngspice stopped at its edge at tt, 85 C on the 10 us ramp
+   and in 8 of 40 idle mismatch samples. A 0.15 / 8 um kick of about 2 uA behind a 0.6 pF soft gate
+   was too weak for a state with the diodes off (vref 0.19 V, va 0.33 V), where the op-amp, biased
+   through ibn, holds vg at 0.51 V. The operating point at slow_cold settled there, so every
+   small-signal bench at slow_cold failed its window. A follower lifting va during the kick left no
+   operating point at slow_cold. Two 1 / 0.5 um ended that state, but at fast_hot the wound-up
+   op-amp threw vg to the rail at each release and the block cycled near 25 us, and two 2 / 0.13 um
+   cycled in some mismatch samples. The kick is back to two 4 / 0.13 um, and about 10 fF of MOS
+   gate on the trigger's, the release's and the hold loop's inner nodes ended its stop at tt,
+   85 C. 15 fF of cap_cmim there did too, but kept the operating point at ss from converging.
 
 Operating point of the drift bench at slow_cold
-   With the gate capacitance in the start-up, the drift bench's first operating point at ss failed
-   gmin and source stepping, and ngspice's transient fallback settled with the kick on and vref at
-   0.82 V, so drift at slow_cold was not measured. That state is not a latch. A transient at ss,
-   1.08 V, 25 C started from it with the kick on and vg at 0 V lets go within 28 us and locks at
-   0.6035 V. benches/nodeset.spice now also guesses the start-up's inner nodes at their locked
-   values, and the operating point converges: 27.0 ppm/C at slow_cold on the extracted core
-   (``signoff sim signoff/vitane.toml drift --corner slow_cold``).
+   With the gate capacitance in the start-up, the drift bench's operating point at ss failed gmin
+   and source stepping, and ngspice's transient fallback settled with the kick on and vref at
+   0.82 V. That state is not a latch: a transient at ss, 1.08 V, 25 C started from it lets go within
+   28 us and locks at 0.6035 V. benches/nodeset.spice now also guesses the start-up's inner nodes,
+   and drift at slow_cold reads 27.0 ppm/C (``signoff sim signoff/vitane.toml drift --corner
+   slow_cold``).
 
 How low a rail the loop holds
-   To know where a release may come, the start-up was taken out and the locked loop was walked
-   down the rail in a slow transient (extracted core, other blocks as schematics). vref stays within
-   1 % of its final value down to these rails, and below them it falls smoothly, with no collapse.
-
-   ==========  ========
-   Corner      Rail
-   ==========  ========
-   ss, -20 C   0.96 V
-   tt, -20 C   0.97 V
-   ff, -20 C   0.94 V
-   ff, 85 C    0.93 V
-   ==========  ========
-
-   At ff, -20 C, for example, vref is 0.53 V at a 0.80 V rail and 0.2 to 0.3 V at 0.62 to 0.70 V.
-   The op-amp's output sources 8 uA at ss, -20 C and 1.08 V with its output at 0.1 V, 15 uA at tt,
-   and 23 to 33 uA at ff, 1.32 V. A PMOS threshold on vdd - va cannot place the release inside
-   0.95 to 1.03 V at both ss, -20 C (va 0.675 V) and ff, 85 C, so the criterion stays soft, and
-   what a release below the hold rail must not do is kick again abruptly.
+   A release can come at a rail where the loop cannot hold. With the start-up taken out, the locked
+   loop walked down the rail in a slow transient keeps vref within 1 % of its final value down to
+   0.96 V (ss, -20 C), 0.97 V (tt, -20 C), 0.94 V (ff, -20 C) and 0.93 V (ff, 85 C), and falls
+   smoothly below, 0.53 V at a 0.80 V rail at ff, -20 C. The op-amp's output sources 8 uA at ss,
+   -20 C and 1.08 V, 15 uA at tt and 23 to 33 uA at ff, 1.32 V. A PMOS threshold on vdd - va cannot
+   place the release inside 0.95 to 1.03 V at both ss, -20 C (va 0.675 V) and ff, 85 C, so the
+   criterion stays soft, and a release below the hold rail must not kick again abruptly.
 
 Release thrown past lock
-   In the idle mismatch run at tt, samples 7, 9, 10 and 12 stopped near 12 us. A run of sample 9
-   with method=trap, kept only as a diagnosis, went through and showed the cause. The kick's
-   limiter, 0.15 / 4 um into 240 fF, let kick_gate fall at about 2 V/us, so the op-amp's output
-   stage, wound up against the kick, threw vg 0.15 V past lock. vref sagged to 0.315 V, the
-   comparator kicked again, and the stop came at that kick. The limiter is now 0.15 / 40 um into
-   about 1 pF of NMOS gate. It sinks 14 to 50 nA over the corners, so the kick lets go at 0.015 to
-   0.05 V/us and the op-amp unwinds while the kick still holds part of vg. Samples 7 and 9 then lock
-   after one release, with vref dipping to about 0.53 V at 18 us.
+   In the idle mismatch run at tt, samples 7, 9, 10 and 12 stopped near 12 us. The kick's limiter,
+   0.15 / 4 um into 240 fF, let kick_gate fall at about 2 V/us, so the wound-up op-amp threw vg
+   0.15 V past lock, vref sagged to 0.315 V and the stop came at the next kick (sample 9 with
+   method=trap, a diagnosis only). The limiter is now 0.15 / 40 um into about 1 pF of NMOS gate,
+   14 to 50 nA over the corners, so the kick lets go at 0.015 to 0.05 V/us. Samples 7 and 9 then
+   lock after one release, vref dipping to about 0.53 V at 18 us.
 
 Release at a low rail (five attempts)
-   With the soft release, 11 of the 12 start-up runs passed. The 10 ms ramp at fast_hot, -20 C
-   stopped at 4.74 ms. ready, the trigger's input, had no defined pull-down once the comparator
-   said "released", and xrail's subthreshold leakage charged its 25 fF cap_cmim until the kick let
-   go at a 0.62 V rail. The loop could not hold there, the comparator kicked again, and the stop
-   came at that kick. The earlier stop of this ramp at slow_cold, -20 C came at the same kind of
-   edge. Started again from an .ic of the state just before, or run with method=trap, it went
-   through and locked, so that edge is stiff in the simulator. No simulator setting was changed.
-   These loads of ready were tried, each on the 10 ms ramp at -20 C:
+   With the soft release, the 10 ms ramp at fast_hot, -20 C stopped at 4.74 ms. ready had no
+   defined pull-down once the comparator said "released", xrail's leakage charged its 25 fF
+   cap_cmim until the kick let go at a 0.62 V rail, the loop could not hold, and the stop came at
+   the next kick. From an .ic just before, or with method=trap, it locked, so that edge is stiff in
+   the simulator. No simulator setting was changed. Loads of ready, each on the 10 ms ramp at -20 C:
 
    ======================================================  ===============  ===========
    ready's load                                            fast_hot         slow_cold
@@ -180,39 +155,30 @@ Release at a low rail (five attempts)
    4 / 4 um NMOS gate, channel on release                  locks            locks
    ======================================================  ===============  ===========
 
-   A sink gated by va_tap is weak exactly where it is needed, at a low rail with little core
-   current. The NMOS gate works through its gate current, 0.2 to 2 nA with ready at 0.5 to 0.8 V at
-   ff, -20 C, which a cap_cmim of the same capacitance lacks. The release then comes near a 0.8 V
-   rail, where the loop holds vref near 0.53 V without kicking again. With its channel on vss the
-   gate drew 59 nA from ready at fast_hot at lock, and the limiter that softened the kick's start
-   made the idle run at tt stop at 8.4 us, as the kick came on late at a 1.0 V rail. With the
-   channel on release the gate sees no voltage at lock, and the start-up draws 5.6 nA at tt, 85 C.
-   That is the design now. It leans on the kit's gate-current model, a risk that first silicon must
-   check with a slow ramp at ff, -20 C.
+   A sink gated by va_tap is weak at a low rail with little core current. The NMOS gate works
+   through its gate current, 0.2 to 2 nA with ready at 0.5 to 0.8 V at ff, -20 C, so the release
+   comes near a 0.8 V rail, where the loop holds vref near 0.53 V. With its channel on vss it drew
+   59 nA from ready at fast_hot at lock, and its limiter made the idle run at tt stop at 8.4 us. The
+   design takes the channel on release, which sees no voltage at lock (5.6 nA of draw at tt, 85 C).
+   It leans on the kit's gate-current model, which first silicon must check with a slow ramp at ff,
+   -20 C.
 
 Rail dips with fast edges
-   With 1 us edges, a 10 us dip to 0 V stopped ngspice at 312 us at tt and slow_cold. While the
-   rail sits at 0 V, ready floats on its NMOS gate, falling only from 0.48 to 0.29 V in 10 us, so
-   on the return the kick comes on late, from about a 0.8 V rail, and hard, as the rail climbs at
-   1.2 V/us. A 100 us dip to 0 V, after which ready has decayed further, recovered in 21 us. The
-   dip bench now moves the rail at the specification's fastest ramp, 0.12 V/us. A faster return
-   from 0 V is not characterised.
+   With 1 us edges, a 10 us dip to 0 V stopped ngspice at 312 us at tt and slow_cold. ready floats
+   on its NMOS gate at 0 V, falling only from 0.48 to 0.29 V in 10 us, so on the return the kick
+   comes on late, near a 0.8 V rail, and hard, as the rail climbs at 1.2 V/us. A 100 us dip
+   recovered in 21 us. The dip bench moves the rail at the specification's fastest ramp,
+   0.12 V/us, and a faster return from 0 V is not characterised.
 
 Slow mismatch samples (open)
-   In the 200-sample untrimmed run six samples (24, 84, 90, 96, 126 and 163) ran past signoff's
-   30-minute limit, where a typical sample takes about a minute. Run again alone, sample 126
-   reaches 2 us in 1.5 minutes but 6 us only after about 10, with some 110 output points between,
-   so ngspice rejects step after step while the comparator's output sits on its plateau and the
-   kick comes on at 4.5 us. Its waveforms there look like a normal start-up, and after 6 us it
-   runs at the usual pace. In the idle bench's 40 samples the same slowing stretches a few samples
-   to 4 to 16 minutes. The first 9 us of sample 126 take 302 s as the design stands, 300 s with
-   method=trap (a diagnosis only), and 5 s with ready's NMOS gate swapped back for the 4 / 4 um
-   cap_cmim, with nearly the same waveforms. So the NMOS gate with its channel on release is what
-   slows this sample, and the next step is a ready load that holds the release at ff, -20 C without
-   it.
-
-   Loads of ready without gate tunnelling were then tried, each run by putting the start-up into a
-   copy of a run folder (extracted core, other blocks as schematics). None is taken yet.
+   In the 200-sample untrimmed run samples 24, 84, 90, 96, 126 and 163 ran past signoff's 30-minute
+   limit, against about a minute for a typical sample, and in the idle bench's 40 samples a few
+   take 4 to 16 minutes. Sample 126 reaches 2 us in 1.5 minutes but 6 us only after about 10, with
+   some 110 output points between, as ngspice rejects step after step while the comparator's
+   output sits on its plateau and the kick comes on at 4.5 us. Its first 9 us take 302 s, 300 s
+   with method=trap (a diagnosis only), and 5 s with ready's NMOS gate swapped back for the 4 / 4 um
+   cap_cmim, with nearly the same waveforms. Loads of ready without gate tunnelling, each put into a
+   copy of a run folder, none taken yet:
 
    ================================================  ==========================================
    ready's load                                      result
@@ -237,21 +203,19 @@ Slow mismatch samples (open)
                                                      draw at fast_hot, 85 C 8.31 nA (+0.14 nA)
    ================================================  ==========================================
 
-   The last looked best. The sink takes half of the tap side's current, which is the sense current
-   while vref leads va_tap, and the gain load passes three times the sense current once xrail
-   conducts, so xrail's leakage cannot lift ready but xrail conducting can. On the 10 ms ramp at ff,
-   -20 C the kick lets go near a 0.9 V rail. It also brings two changes to weigh: 0.14 nA more
-   draw at fast_hot, and a kick that comes on near a 0.86 V rail after weak attempts at ss, -20 C
-   on the 10 ms ramp, against 0.69 V now.
-
-   It does not end the slow samples, it moves them. In the idle bench's 40 samples at tt (``signoff
-   sim signoff/vitane.toml idle --corner tt --samples 40 -j 6`` on a patched copy), sample 18 runs
-   in 118 s against 791 s in the CI run, but sample 19 takes 912 s against 86 s, and sample 16 ran
-   past signoff's 30 minutes against 86 s. Its crossings idle runs and the drift at slow_cold
-   (26.95 ppm/C) pass, and the 39 vref values that finished lie within 6 uV of the design's. So
-   what crawls is not the NMOS gate alone but the kick's plateau itself, where the comparator's
-   output and ready sit between the rails, and a fix has to shorten that plateau. The design keeps
-   the NMOS gate.
+   The last row looked best. Its sink takes half of the tap side's current while vref leads
+   va_tap, and the gain load passes three times the sense current once xrail conducts, so xrail's
+   leakage cannot lift ready but xrail conducting can, and on the 10 ms ramp at ff, -20 C the kick
+   lets go near a 0.9 V rail. It adds 0.14 nA of draw at fast_hot, and at ss, -20 C on the 10 ms
+   ramp the kick comes on near a 0.86 V rail after weak attempts, against 0.69 V now. It moves the
+   slow samples rather than ending them: in the idle bench's 40 samples at tt (``signoff sim
+   signoff/vitane.toml idle --corner tt --samples 40 -j 6`` on a patched copy) sample 18 runs in
+   118 s against 791 s in the CI run, but sample 19 takes 912 s against 86 s and sample 16 runs
+   past 30 minutes against 86 s, while the crossings' idle runs and the drift at slow_cold
+   (26.95 ppm/C) pass and the 39 vref values that finished lie within 6 uV of the design's. What
+   crawls is the kick's plateau itself, where the comparator's output and ready sit between the
+   rails, so a fix has to shorten it. The design keeps the NMOS gate, and all 40 idle mismatch
+   samples at tt lock, with a sigma of 4.59 mV.
 
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
@@ -284,14 +248,6 @@ Wire loads in the idle bench
    benches/idle.sp wires the blocks apart to meter the start-up's pins, and it carried the first
    cut's six estimated wire loads (15 to 40 fF) on the core's nets, on top of the extracted core's
    own wiring, after ip/vitane.spice and the loop bench had dropped them. They are gone.
-
-Start-up figures
-   The figures of the design as it stands are in the README's Results, from one ``.ci/run`` on a
-   fresh clone (extracted core, other blocks as schematics). At lock the zero-current detector sits
-   0.61 V (tt), 0.58 V (slow_cold), 0.32 V (fast_hot), 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V
-   (fast_low) below its threshold, against 0.084 V at fast_hot in the first cut. The start-up
-   injects at most 2.07 nA (ff_wcs) summed over its four core pins. All 40 idle mismatch samples at
-   tt lock, with a sigma of 4.59 mV.
 
 Benches
 -------
