@@ -352,26 +352,41 @@ Op-amp changes not taken
    at ff_wcs with the same trouble. These attempts changed several things at once.
 
 noise_10k at ff_wcs (open)
-   410.4 nV/rtHz at the ff_wcs crossing against 400 (``python3 scripts/noise_breakdown.py --config
-   signoff/vitane_crossings.toml --corner ff_wcs``, extracted core), 14.9 % of the power flicker.
-   The op-amp gives 46 % of the power and the mirror with its degeneration 28 %:
+   410.4 nV/rtHz at the ff_wcs crossing against 400, 14.9 % of the power flicker (``python3
+   scripts/noise_breakdown.py --config signoff/vitane_crossings.toml --corner ff_wcs``, extracted
+   core). The op-amp gives 46 % of the power and the mirror with its degeneration 28 %, and R1 is
+   the largest single source of the core. The 20 largest groups, in nV/rtHz, beside tt (355.2,
+   ``python3 scripts/noise_breakdown.py --corner tt``):
 
-   ======================  =========  =======  =======  =======
-   source, ff_wcs          total      flicker  white    igig
-   \                       (nV/rtHz)
-   ======================  =========  =======  =======  =======
-   op-amp load, p side     149.7      75.9     113.9    60.4
-   R1                      149.1      6.5      148.9    0
-   op-amp load, n side     143.9      73.0     109.6    58.1
-   M2 (2 units)            134.8      80.7     96.6     48.3
-   op-amp pair, each       127.7      47.7     100.1    63.4
-   M2 degeneration         125.1      6.0      124.9    0
-   Q1                      82.8       2.4      82.8     0
-   Q2                      74.2       1.1      74.2     0
-   ======================  =========  =======  =======  =======
+   ======================  ======  =========  =======  =======  ======
+   source                  tt      ff_wcs     flicker  white    igig
+   \                       total   total      ff_wcs   ff_wcs   ff_wcs
+   ======================  ======  =========  =======  =======  ======
+   op-amp load, p side     122.6   149.7      75.9     113.9    60.4
+   R1                      130.9   149.1      6.5      148.9    0.0
+   op-amp load, n side     116.9   143.9      73.0     109.6    58.1
+   M2 (2 units)            124.5   134.8      80.7     96.6     48.3
+   op-amp pair, p side     107.6   127.7      47.7     100.1    63.4
+   op-amp pair, n side     107.5   127.7      47.6     100.1    63.4
+   M2 degeneration         112.4   125.1      6.0      124.9    0.0
+   Q1                      72.4    82.8       2.4      82.8     0.0
+   Q2                      64.9    74.2       1.1      74.2     0.0
+   M3 (3 units)            64.8    70.1       42.0     50.2     25.1
+   M3 degeneration         58.5    65.1       3.1      65.0     0.0
+   R2B below the tap       56.7    64.5       2.7      64.4     0.0
+   R3 above the trim       45.2    51.3       6.1      51.0     0.0
+   M1 (2 units)            45.1    48.7       29.2     34.9     17.5
+   M1 degeneration         40.7    45.2       2.2      45.2     0.0
+   R2B above the tap       37.0    42.1       1.7      42.1     0.0
+   op-amp sink filter      27.4    30.8       0.0      30.8     0.0
+   R2A below the tap       20.5    23.3       1.0      23.3     0.0
+   R2A above the tap       13.4    15.2       0.6      15.2     0.0
+   op-amp driver           9.8     11.5       8.9      6.5      3.4
+   total                   355.2   410.4
+   ======================  ======  =========  =======  =======  ======
 
-   At tt (``--corner tt``) the same breakdown gives 355.2 nV/rtHz with R1 (130.9) the largest
-   source. The fix is open: the op-amp current and pair where they buy most.
+   The white and igig columns together are a device's channel noise (Op-amp, PSP gate noise). The
+   fix is open: the op-amp current and pair where they buy most.
 
 First cut, supply rejection
    At the ff_wcs crossing psrr_1k was 39.7 dB (schematic). xzero carried 6.7 mV/V of the 10.4 mV/V,

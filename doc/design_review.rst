@@ -171,8 +171,8 @@ plan alone. The fixes below are in the design as it stands, and two of the findi
      - Mirror units are 8 / 8 um over 192 um of rppd degeneration, which cut M2's flicker. A
        four-unit op-amp tail reached 379 at ff_wcs but left the start-up cycling at fast_hot, and was
        dropped. The ff_wcs crossing stays above 400.
-     - row noise_10k at every corner and at the crossings. The design notes list each .noise
-       contribution at fast_hot.
+     - row noise_10k at every corner and at the crossings. The design notes (Noise and PSRR) list
+       each .noise contribution at tt and ff_wcs on the extracted core.
    * - 14
      - startup_inject was ground current less supply current, a net in which 1.87 nA out of vg and
        1.33 nA into vref cancelled to 0.16 nA.

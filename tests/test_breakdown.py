@@ -11,6 +11,7 @@ from scripts.psrr_breakdown import BreakdownError as SupplyError
 from scripts.probe import BreakdownError as ProbeError
 from scripts.probe import core_groups
 from scripts.psrr_breakdown import parse_paths, rejection_db, split_rails, summary
+from scripts.psrr_breakdown import probe_deck as supply_probe_deck
 
 NOISE_TEXT = """\
 vref_nv_rthz = 500
@@ -239,3 +240,15 @@ def test_extracted_rails_split_by_mirror_row():
     assert "C2 vdd vg 3.1f" in lines
     assert names == ["@v.xdut.xcore.vrail_m1[acmag]", "@v.xdut.xcore.vrail_m3[acmag]",
                      "@v.xdut.xopamp.vrail_opamp[acmag]", "@vrail_trim[acmag]"]
+
+
+def test_supply_probe_takes_the_window_from_the_deck():
+    print("breakdown test: the supply probe's window check and a deck without the window")
+    cells = CELLS
+    deck = ("rtrim4 vdd trim4 1k\n.param vref_low=0.582 vref_high=0.618\n"
+            ".csparam vref_low={vref_low} vref_high={vref_high}\n.control\nop\n.endc\n")
+    _, probe = supply_probe_deck(cells, deck)
+    assert "if v(vref) < vref_low | v(vref) > vref_high" in probe
+    assert "0.582" not in probe.split(".control")[1]
+    with pytest.raises(SupplyError, match="window"):
+        supply_probe_deck(cells, deck.replace(".csparam vref_low={vref_low} vref_high={vref_high}\n", ""))
