@@ -287,14 +287,14 @@ def status_text(line, config, pending):
         return "met"
     corners = ", ".join(corner for corner, _ in line["outside"])
     if reason:
-        return f"pending, over at {corners}: {reason}" if line["spec"].get("max") is not None and all(
-            value > line["spec"]["max"] for _, value in line["outside"]) else f"pending at {corners}: {reason}"
+        return f"pending at {corners}: {reason}"
     return f"not met at {corners}" + " (stretch)" * bool(line["spec"].get("stretch"))
 
 
 def label_of(line):
     """Row name with its points or statistic, as settle_ramp_10us, -20 C."""
     points = line["points"]
+    # The row's name says its ramp.
     shown = [part for part in points.split() if not part.startswith("ramp_us=")] if "=" in points else [points]
     text = points_text(" ".join(shown)) if "=" in points else points
     return ", ".join(part for part in (line["row"], text) if part)
@@ -386,20 +386,23 @@ def startup_rows(runs, config):
     return header, rows
 
 
+def place_text(run):
+    return f"{run['corner']}, {run['temp']:g} C, {ramp_text(run['ramp_us'])} ramp"
+
+
 def peak_text(runs):
     """A sentence with the largest vref and supply current of the start-up runs, and any failed run."""
     finished = [run for run in runs if run["status"] == "ok"]
     sentences = []
     if finished:
-        where = lambda run: f"{run['corner']}, {run['temp']:g} C, {ramp_text(run['ramp_us'])} ramp"  # noqa: E731
         vref = max(finished, key=lambda run: run["vref_peak_v"])
         current = max(finished, key=lambda run: run["idd_peak_ua"])
-        sentences.append(f"The peak vref during start-up is {vref['vref_peak_v']:.3f} V ({where(vref)}) and the "
-                         f"peak supply current {current['idd_peak_ua']:.1f} uA ({where(current)}).")
+        sentences.append(f"The peak vref during start-up is {vref['vref_peak_v']:.3f} V ({place_text(vref)}) and the "
+                         f"peak supply current {current['idd_peak_ua']:.1f} uA ({place_text(current)}).")
     failed = [run for run in runs if run["status"] != "ok"]
     if failed:
         sentences.append(f"{len(failed)} of {len(runs)} start-up runs failed: " + "; ".join(
-            f"{run['corner']}, {run['temp']:g} C, {ramp_text(run['ramp_us'])} ramp ({run['status']})" for run in failed) + ".")
+            f"{place_text(run)} ({run['status']})" for run in failed) + ".")
     return " ".join(sentences)
 
 
@@ -448,9 +451,12 @@ def checks_table(values_path):
         check = checks.get(name) if isinstance(checks, dict) else None
         if not isinstance(check, dict) or "status" not in check or not isinstance(check.get("items"), list):
             raise TableError(f"{report} has no {name} check with a status and items")
+        if not all(isinstance(item, dict) and {"name", "text"} <= set(item) for item in check["items"]):
+            raise TableError(f"{report}: an item of the {name} check has no name or text")
         words = [f"{item['name']}: {item['text']}" for item in check["items"]]
         words += [f"note: {note}" for note in check.get("notes", [])]
-        text.append(f"| {name} | {check['status']} | {'; '.join(words)} |")
+        # Bars become slashes, because a bar ends a table cell.
+        text.append(f"| {name} | {check['status']} | {'; '.join(words).replace('|', '/')} |")
     figures = json.loads(report.read_text()).get("figures", {})
     if not isinstance(figures, dict) or not all(isinstance(value, (int, float)) for value in figures.values()):
         raise TableError(f"{report} has figures that are not numbers")

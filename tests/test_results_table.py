@@ -214,7 +214,7 @@ def test_readme_tables_come_from_the_run(tmp_path):
     assert ("| noise_0p1_10hz | at most 150 uV (stretch) | 191 | 182 | 205 | model | "
             "not met at tt, slow_cold, fast_hot (stretch) |\n") in text
     assert ("| noise_10k | at most 400 nV/rtHz | 410.4 | 312.5 | 382.8 | extracted core | "
-            "pending, over at ff_wcs: out of reach after three recorded attempts |\n") in text
+            "pending at ff_wcs: out of reach after three recorded attempts |\n") in text
     assert "| fast_hot, -20 C | 10.6 | 1.064 | 77.6 | 0.0 | 0.622 | 20.2 |\n" in text
     assert ("The peak vref during start-up is 1.064 V (fast_hot, -20 C, 10 us ramp) and the peak supply "
             "current 80.7 uA (fast_hot, 85 C, 10 us ramp).") in text
