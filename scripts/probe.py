@@ -29,11 +29,9 @@ def run_probe(folder):
     return result.stdout
 
 
-# Device kinds of the kit, by model name
+# the kit's resistor models
 RESISTORS = ("rppd", "rsil", "rhigh")
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)\s*$\n(.*?)^\.ends\b", re.MULTILINE | re.DOTALL | re.IGNORECASE)
-# Magic's own net names, which say nothing about the schematic
-MAGIC_NET = re.compile(r"^(?:net_\S+|[aw]_\S+#)$", re.IGNORECASE)
 
 
 def subcircuits(text):
