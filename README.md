@@ -119,8 +119,9 @@ From `signoff run signoff/vitane_core.toml`, values written 2026-12-26 06:19 UTC
 mirror_ratio is the core's supply current over M4's current with M4 wired as the mirror's diode
 through 10 kohm into 330 kohm (benches/core_alone.sp). The eight units must carry equal currents
 within 1 %, because the M3 to M1 ratio sets VREF directly and a 1 % error is 6 mV, a third of the
-18 mV that vref_corners allows either side. Magic's extraction holds no wire resistance, so the
-schematic gives the same ratio. layout/rules.py (`make rules`) measures two rules of the kit on the
+18 mV that vref_corners allows either side. The schematic gives the same ratio (7.987 at tt,
+`signoff sim signoff/vitane_core.toml core_alone --schematic`), because Magic's extraction holds no
+wire resistance. layout/rules.py (`make rules`) measures two rules of the kit on the
 GDS: every part of an N+ area outside a well within 20 um of a contacted pSD tie (LU.b), and the
 space beside a wide line (0.22 um on Metal1 wider than 0.3 um, 0.24 um on Metal2 to Metal5 wider
 than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2 wider
