@@ -399,7 +399,7 @@ Supply rejection at fast_low (open)
    at vref (``python3 scripts/psrr_breakdown.py --config signoff/vitane_crossings.toml --corner
    fast_low``, extracted core). xzero plays no part (7.6 uV/V). The mirror rows give 14.3 mV/V at
    46 degrees, from the drain-voltage gap of M3 against M1 and M2, and the op-amp's rail 10.1 mV/V
-   at -95 degrees, the loop's error at 1 kHz, which partly cancels them. M4's row gives 1.5 mV/V and
+   at -95 degrees, the loop's error at 1 kHz, which cancels the mirror's quadrature part. M4's row gives 1.5 mV/V and
    the trim pin 0.27 mV/V. The fix is open: a mirror unit that buys at least 3 dB there and loses
    nothing elsewhere.
 
