@@ -278,6 +278,13 @@ Trim sweep by operating point
    the untrimmed mismatch run now step the code in one transient after a supply ramp, and
    scripts/records.py marks a run whose log shows a numerical stop as failed.
 
+Figures typed by hand
+   The design notes' table of this revision's figures contradicted the README (fast_hot PSRR 41.7
+   against 48.9 dB, the loop at ss_bcs "stop" against 77.1 degrees), and the vref window stood in
+   11 places. Each had been typed from a different run. The window stands in benches/window.spice
+   alone, which the benches include and measure/window.py reads, and doc/results_table.py (``make
+   tables``) writes the README's and the datasheet's results tables from the run's values.
+
 Layout
 ------
 
@@ -333,6 +340,14 @@ connection (each mirror row, the op-amp, the trim pin's pull-up, the start-up ra
 zero-volt source and injects 1 V at 1 kHz on one at a time, with the gate of the start-up's xzero
 held at DC so that xzero's share is the difference. Both run on the extracted core, mapping Magic's
 numbered devices back to the schematic's by the nets on their terminals (scripts/probe.py).
+
+Breakdowns of the extracted core
+   scripts/psrr_breakdown.py stopped on the extracted core ("no mirror rows in vitane_core"), and
+   scripts/noise_breakdown.py grouped its devices by Magic's instance numbers, so R1, 149 nV/rtHz
+   at ff_wcs, never appeared. Both looked for the schematic's instance names. scripts/probe.py now
+   matches each extracted transistor and diode to the schematic's by its terminals' nets and each
+   resistor string by the nets it joins, and tests/test_breakdown.py holds a small netlist in
+   Magic's form.
 
 First cut over the noise limit
    noise_10k was 421 nV/rtHz at fast_hot and 446 at ff_wcs, 26 % of the power flicker (schematic).
