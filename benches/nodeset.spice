@@ -1,12 +1,22 @@
 * Vitane locked-state guess
 
-* Guide the operating point to the locked state. Without it Newton starts from zero current and
-* ngspice falls into gmin stepping, which took minutes at fast_hot. Guess the start-up's inner nodes
-* too. Without them the drift bench's operating point at ss failed gmin and source stepping and
-* settled with the kick on.
-.nodeset v(xdut.vg)={vdd-0.7} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(vref)=0.6 v(xdut.ibn)=0.25
-.nodeset v(xdut.xopamp.first)={vdd-0.47} v(xdut.xopamp.mirror)={vdd-0.47} v(xdut.xopamp.tail)=0.37
-.nodeset v(xdut.xopamp.sink_gate)=0.25
+* Start every small-signal bench from the locked state at its own corner. A fixed guess goes stale
+* with the corner and with every resize: vg locks at vdd - 0.755 V at slow_cold against vdd - 0.64 V
+* at fast_low, and a guess 55 mV off sent the operating point into gmin stepping, which landed in
+* the kick-on state or took 15 minutes. So the control block below powers the circuit up on a 10 us
+* ramp, takes the core's and the op-amp's guesses from the end of that transient, and reloads the
+* circuit with them, so that the bench's own analysis starts Newton at the lock. The bench ramps its
+* supplies with pwl(0 0 10u {vdd}) for this, and names the blocks as the fixture does (xdut).
+
+* core and op-amp, from the power-up
+.param lock_vg={vdd-0.7} lock_va=0.6 lock_vb=0.6 lock_vref=0.6 lock_ibn=0.25
+.param lock_first={vdd-0.47} lock_mirror={vdd-0.47} lock_tail=0.37 lock_sink_gate=0.25
+.nodeset v(xdut.vg)={lock_vg} v(xdut.va)={lock_va} v(xdut.vb)={lock_vb} v(vref)={lock_vref}
+.nodeset v(xdut.ibn)={lock_ibn} v(xdut.xopamp.first)={lock_first} v(xdut.xopamp.mirror)={lock_mirror}
+.nodeset v(xdut.xopamp.tail)={lock_tail} v(xdut.xopamp.sink_gate)={lock_sink_gate}
+
+* Guess the start-up's inner nodes too. Without them the drift bench's operating point at ss failed
+* gmin and source stepping and settled with the kick on.
 .nodeset v(xdut.xstartup.ready)={vdd} v(xdut.xstartup.kick_gate)=0 v(xdut.xstartup.release)={vdd}
 .nodeset v(xdut.xstartup.detect)=0
 .nodeset v(xdut.xstartup.schmitt_p)=0.26 v(xdut.xstartup.schmitt_n)=0 v(xdut.xstartup.rail)={vdd}
@@ -14,3 +24,101 @@
 .nodeset v(xdut.xstartup.gain_load_1)={vdd} v(xdut.xstartup.gain_load_2)={vdd} v(xdut.xstartup.gain_load_3)={vdd}
 .nodeset v(xdut.xstartup.gain_mid)=0 v(xdut.xstartup.kick_mid)=0
 .nodeset v(xdut.xstartup.slow)=0 v(xdut.xstartup.hold_1)=0 v(xdut.xstartup.hold_2)=0 v(xdut.xstartup.release_mid)=0
+
+
+* start-up, from the power-up
+* A later .nodeset on a node replaces an earlier one, so these replace the start-up's fixed guesses
+* above once the power-up has run. With those alone, Newton failed at ff_wcs after the mirror resize
+* and true gmin stepping ran for 14 minutes.
+.param lock_startup_ready=0 lock_startup_kick_gate=0 lock_startup_release=0 lock_startup_detect=0
+.param lock_startup_schmitt_p=0 lock_startup_schmitt_n=0 lock_startup_rail=0 lock_startup_tail=0
+.param lock_startup_tap_side=0 lock_startup_zero_mid=0 lock_startup_gain_load_1=0 lock_startup_gain_load_2=0
+.param lock_startup_gain_load_3=0 lock_startup_gain_mid=0 lock_startup_kick_mid=0 lock_startup_slow=0
+.param lock_startup_hold_1=0 lock_startup_hold_2=0 lock_startup_release_mid=0
+.nodeset v(xdut.xstartup.ready)={lock_startup_ready} v(xdut.xstartup.kick_gate)={lock_startup_kick_gate} v(xdut.xstartup.release)={lock_startup_release}
+.nodeset v(xdut.xstartup.detect)={lock_startup_detect} v(xdut.xstartup.schmitt_p)={lock_startup_schmitt_p} v(xdut.xstartup.schmitt_n)={lock_startup_schmitt_n}
+.nodeset v(xdut.xstartup.rail)={lock_startup_rail} v(xdut.xstartup.tail)={lock_startup_tail} v(xdut.xstartup.tap_side)={lock_startup_tap_side}
+.nodeset v(xdut.xstartup.zero_mid)={lock_startup_zero_mid} v(xdut.xstartup.gain_load_1)={lock_startup_gain_load_1} v(xdut.xstartup.gain_load_2)={lock_startup_gain_load_2}
+.nodeset v(xdut.xstartup.gain_load_3)={lock_startup_gain_load_3} v(xdut.xstartup.gain_mid)={lock_startup_gain_mid} v(xdut.xstartup.kick_mid)={lock_startup_kick_mid}
+.nodeset v(xdut.xstartup.slow)={lock_startup_slow} v(xdut.xstartup.hold_1)={lock_startup_hold_1} v(xdut.xstartup.hold_2)={lock_startup_hold_2}
+.nodeset v(xdut.xstartup.release_mid)={lock_startup_release_mid}
+
+.control
+* power up
+echo "locked state: power-up transient, 10 us ramp"
+* Hold the step to 50 ns with gear, as the idle bench does. At 0.5 us the ramp stopped with
+* 'timestep too small' on a Q2 unit at 3.7 to 6.8 us at tt and ss_bcs.
+option method=gear
+tran 0.2u 100u 0 50n
+let last = length(time) - 1
+let stop = time[last]
+if stop < 99.9e-6
+  echo "error: the power-up transient stopped at $&stop s"
+  quit 1
+end
+
+* guesses from the end of the power-up
+let guess = v(xdut.vg)[last]
+alterparam lock_vg = $&guess
+let guess = v(xdut.va)[last]
+alterparam lock_va = $&guess
+let guess = v(xdut.vb)[last]
+alterparam lock_vb = $&guess
+let guess = v(vref)[last]
+alterparam lock_vref = $&guess
+let guess = v(xdut.ibn)[last]
+alterparam lock_ibn = $&guess
+let guess = v(xdut.xopamp.first)[last]
+alterparam lock_first = $&guess
+let guess = v(xdut.xopamp.mirror)[last]
+alterparam lock_mirror = $&guess
+let guess = v(xdut.xopamp.tail)[last]
+alterparam lock_tail = $&guess
+let guess = v(xdut.xopamp.sink_gate)[last]
+alterparam lock_sink_gate = $&guess
+let end_vref = v(vref)[last]
+let end_vg = v(xdut.vg)[last]
+echo "locked state: vref $&end_vref V, vg $&end_vg V at the end of the power-up"
+
+let guess = v(xdut.xstartup.ready)[last]
+alterparam lock_startup_ready = $&guess
+let guess = v(xdut.xstartup.kick_gate)[last]
+alterparam lock_startup_kick_gate = $&guess
+let guess = v(xdut.xstartup.release)[last]
+alterparam lock_startup_release = $&guess
+let guess = v(xdut.xstartup.detect)[last]
+alterparam lock_startup_detect = $&guess
+let guess = v(xdut.xstartup.schmitt_p)[last]
+alterparam lock_startup_schmitt_p = $&guess
+let guess = v(xdut.xstartup.schmitt_n)[last]
+alterparam lock_startup_schmitt_n = $&guess
+let guess = v(xdut.xstartup.rail)[last]
+alterparam lock_startup_rail = $&guess
+let guess = v(xdut.xstartup.tail)[last]
+alterparam lock_startup_tail = $&guess
+let guess = v(xdut.xstartup.tap_side)[last]
+alterparam lock_startup_tap_side = $&guess
+let guess = v(xdut.xstartup.zero_mid)[last]
+alterparam lock_startup_zero_mid = $&guess
+let guess = v(xdut.xstartup.gain_load_1)[last]
+alterparam lock_startup_gain_load_1 = $&guess
+let guess = v(xdut.xstartup.gain_load_2)[last]
+alterparam lock_startup_gain_load_2 = $&guess
+let guess = v(xdut.xstartup.gain_load_3)[last]
+alterparam lock_startup_gain_load_3 = $&guess
+let guess = v(xdut.xstartup.gain_mid)[last]
+alterparam lock_startup_gain_mid = $&guess
+let guess = v(xdut.xstartup.kick_mid)[last]
+alterparam lock_startup_kick_mid = $&guess
+let guess = v(xdut.xstartup.slow)[last]
+alterparam lock_startup_slow = $&guess
+let guess = v(xdut.xstartup.hold_1)[last]
+alterparam lock_startup_hold_1 = $&guess
+let guess = v(xdut.xstartup.hold_2)[last]
+alterparam lock_startup_hold_2 = $&guess
+let guess = v(xdut.xstartup.release_mid)[last]
+alterparam lock_startup_release_mid = $&guess
+
+* reload with the guesses
+reset
+.endc

@@ -4,8 +4,8 @@
 .include benches/nodeset.spice
 
 * both rails carry the ripple, as they are tied at integration
-vsupply supply 0 dc {vdd} ac 1
-vsupply_startup supply_startup 0 dc {vdd} ac 1
+vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vsupply_startup supply_startup 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
 
 .control
