@@ -29,9 +29,9 @@ Q1_UNITS = 16
 Q2_UNITS = 128
 
 # PMOS mirror unit and its degeneration, sized for noise
-MIRROR_WIDTH_UM = 8.0
+MIRROR_WIDTH_UM = 16.0
 MIRROR_LENGTH_UM = 8.0
-DEGENERATION_LENGTH_UM = 192.0
+DEGENERATION_LENGTH_UM = 224.0
 MIRROR_UNITS = {"m1": ("va", 2), "m2": ("vb", 2), "m3": ("vref", 3), "m4": ("ibn", 1)}
 
 PORTS = "vdd vss vg va vb vref ibn va_tap r3_4 r3_3 r3_2 r3_1 r3_0"
@@ -114,12 +114,14 @@ def netlist():
         f".subckt vitane_core {PORTS}",
         "",
         "* PMOS mirror, 1.5 uA a unit",
-        f"* Units are {MIRROR_WIDTH_UM} / {MIRROR_LENGTH_UM} um, twice the first cut's area, with about 0.5 pF of gate",
-        f"* each. Each source has {DEGENERATION_LENGTH_UM} um of rppd, about 100 kohm and 150 mV. The wide unit",
-        "* sits nearer weak inversion, so the gate sits where the first cut's 4 / 8 um unit with 75 mV had it",
-        "* (within 21 mV at every corner), and the start-up's sense copy still sees its VSG. Against that",
-        "* unit the noise current falls to 0.6 of its power at 10 kHz and 0.3 at 10 Hz, because the",
-        "* degeneration takes gm down and the area takes flicker down.",
+        f"* Units are {MIRROR_WIDTH_UM} / {MIRROR_LENGTH_UM} um, four times the first cut's area, with about 1 pF of gate",
+        f"* each. Each source has {DEGENERATION_LENGTH_UM} um of rppd, about 117 kohm and 175 mV. The wide unit",
+        "* sits nearer weak inversion, so its saturation voltage falls to 0.18 V, and M3, whose drain sits",
+        "* at vref, keeps 0.13 V above it at ff, 1.08 V, 85 C, where the 8 / 8 um unit kept 0.11 V. That",
+        "* margin sets the supply rejection there. The longer degeneration gives back part of the gate",
+        "* voltage that the width saves, so vg sits 42 mV higher than with the 8 / 8 um unit rather than",
+        "* 70 mV, which keeps the start-up's xzero, whose gate is on vg and source on vref, further off.",
+        "* The degeneration and the area also take the noise current down.",
     ]
     lines += mirror()
 

@@ -858,28 +858,30 @@ xrsil unit_001 bottom vss rsil w=1.0u l=0.810u
 .subckt vitane_core vdd vss vg va vb vref ibn va_tap r3_4 r3_3 r3_2 r3_1 r3_0
 
 * PMOS mirror, 1.5 uA a unit
-* Units are 8.0 / 8.0 um, twice the first cut's area, with about 0.5 pF of gate
-* each. Each source has 192.0 um of rppd, about 100 kohm and 150 mV. The wide unit
-* sits nearer weak inversion, so the gate sits where the first cut's 4 / 8 um unit with 75 mV had it
-* (within 21 mV at every corner), and the start-up's sense copy still sees its VSG. Against that
-* unit the noise current falls to 0.6 of its power at 10 kHz and 0.3 at 10 Hz, because the
-* degeneration takes gm down and the area takes flicker down.
-xm1_1 va vg m1_source_1 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
-xm1_degeneration_1 vdd m1_source_1 vss rppd w=0.5u l=192.0u
-xm1_2 va vg m1_source_2 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
-xm1_degeneration_2 vdd m1_source_2 vss rppd w=0.5u l=192.0u
-xm2_1 vb vg m2_source_1 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
-xm2_degeneration_1 vdd m2_source_1 vss rppd w=0.5u l=192.0u
-xm2_2 vb vg m2_source_2 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
-xm2_degeneration_2 vdd m2_source_2 vss rppd w=0.5u l=192.0u
-xm3_1 vref vg m3_source_1 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
-xm3_degeneration_1 vdd m3_source_1 vss rppd w=0.5u l=192.0u
-xm3_2 vref vg m3_source_2 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
-xm3_degeneration_2 vdd m3_source_2 vss rppd w=0.5u l=192.0u
-xm3_3 vref vg m3_source_3 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
-xm3_degeneration_3 vdd m3_source_3 vss rppd w=0.5u l=192.0u
-xm4_1 ibn vg m4_source_1 vdd sg13_lv_pmos w=8.0u l=8.0u ng=1
-xm4_degeneration_1 vdd m4_source_1 vss rppd w=0.5u l=192.0u
+* Units are 16.0 / 8.0 um, four times the first cut's area, with about 1 pF of gate
+* each. Each source has 224.0 um of rppd, about 117 kohm and 175 mV. The wide unit
+* sits nearer weak inversion, so its saturation voltage falls to 0.18 V, and M3, whose drain sits
+* at vref, keeps 0.13 V above it at ff, 1.08 V, 85 C, where the 8 / 8 um unit kept 0.11 V. That
+* margin sets the supply rejection there. The longer degeneration gives back part of the gate
+* voltage that the width saves, so vg sits 42 mV higher than with the 8 / 8 um unit rather than
+* 70 mV, which keeps the start-up's xzero, whose gate is on vg and source on vref, further off.
+* The degeneration and the area also take the noise current down.
+xm1_1 va vg m1_source_1 vdd sg13_lv_pmos w=16.0u l=8.0u ng=1
+xm1_degeneration_1 vdd m1_source_1 vss rppd w=0.5u l=224.0u
+xm1_2 va vg m1_source_2 vdd sg13_lv_pmos w=16.0u l=8.0u ng=1
+xm1_degeneration_2 vdd m1_source_2 vss rppd w=0.5u l=224.0u
+xm2_1 vb vg m2_source_1 vdd sg13_lv_pmos w=16.0u l=8.0u ng=1
+xm2_degeneration_1 vdd m2_source_1 vss rppd w=0.5u l=224.0u
+xm2_2 vb vg m2_source_2 vdd sg13_lv_pmos w=16.0u l=8.0u ng=1
+xm2_degeneration_2 vdd m2_source_2 vss rppd w=0.5u l=224.0u
+xm3_1 vref vg m3_source_1 vdd sg13_lv_pmos w=16.0u l=8.0u ng=1
+xm3_degeneration_1 vdd m3_source_1 vss rppd w=0.5u l=224.0u
+xm3_2 vref vg m3_source_2 vdd sg13_lv_pmos w=16.0u l=8.0u ng=1
+xm3_degeneration_2 vdd m3_source_2 vss rppd w=0.5u l=224.0u
+xm3_3 vref vg m3_source_3 vdd sg13_lv_pmos w=16.0u l=8.0u ng=1
+xm3_degeneration_3 vdd m3_source_3 vss rppd w=0.5u l=224.0u
+xm4_1 ibn vg m4_source_1 vdd sg13_lv_pmos w=16.0u l=8.0u ng=1
+xm4_degeneration_1 vdd m4_source_1 vss rppd w=0.5u l=224.0u
 
 * Q1, 16 units, separate instances for their own mismatch draws
 * Each npn13G2 is a diode with base and collector on the anode and the emitter on vss.

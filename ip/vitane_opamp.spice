@@ -4,18 +4,19 @@
 
 * mirror ibn into the tail
 xbias ibn ibn vss vss sg13_lv_nmos w=8u l=8u ng=1 $ gm/ID 16 at L 8u, tt table, vdsat 0.16 V, long for output resistance
-xtail_a tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1 $ tail is two bias units, 2 x ibn
+xtail_a tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1 $ tail is three bias units, 3 x ibn, for the pair's noise
 xtail_b tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1
+xtail_c tail ibn vss vss sg13_lv_nmos w=8u l=8u ng=1
 
 * sense the inputs
-xinput_p first inp tail vss sg13_lv_nmos w=40u l=8u ng=8 $ gm/ID 24 at L 8u, tt table (20.5 ff), 320 um2 for offset
-xinput_n mirror inn tail vss sg13_lv_nmos w=40u l=8u ng=8
+xinput_p first inp tail vss sg13_lv_nmos w=60u l=8u ng=12 $ gm/ID 24 at L 8u, tt table (20.5 ff), 480 um2 for offset and flicker
+xinput_n mirror inn tail vss sg13_lv_nmos w=60u l=8u ng=12 $ 1.5 x the width with the tail, so the same density
 
 * load the pair
 * Keep the load at gm/ID 12.5 rather than lower, because its VSG of 0.53 V at ss and -20 C is all that
 * leaves the pair 0.15 V of drain-source voltage with the inputs at 0.69 V and vdd at 1.08 V.
-xload_n mirror mirror vdd vdd sg13_lv_pmos w=16u l=8u ng=2 $ gm/ID 12.5 at L 8u, tt table, area bounded by the mirror pole
-xload_p first mirror vdd vdd sg13_lv_pmos w=16u l=8u ng=2
+xload_n mirror mirror vdd vdd sg13_lv_pmos w=24u l=8u ng=3 $ gm/ID 12.5 at L 8u, tt table, 1.5 x the width with the tail
+xload_p first mirror vdd vdd sg13_lv_pmos w=24u l=8u ng=3
 
 * drive out
 * The driver has the load's W/L and current, so first sits at the mirror voltage at every corner and
@@ -32,7 +33,9 @@ xfilter_r ibn sink_gate vss rppd w=0.5u l=1923u $ about 0.98 Mohm
 xfilter_c sink_gate vss cap_cmim w=58u l=58u $ about 5 pF
 
 * compensate
-xnull first miller vss rppd w=0.5u l=123u $ about 64 kohm, zero near the second pole gm6 / C_out
+* The nulling resistor is 90 kohm, not 64, because the 16 / 8 um mirror units doubled the gate
+* capacitance on vg and pulled the second pole down. At 64 kohm the margin at fast_low was 59 degrees.
+xnull first miller vss rppd w=0.5u l=173u $ about 90 kohm, zero near the second pole gm6 / C_out
 xmiller miller out cap_cmim w=82u l=82u $ about 10 pF, unity gain near 0.6 MHz at tt
 
 .ends vitane_opamp
