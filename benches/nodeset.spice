@@ -4,7 +4,7 @@
 * with the corner and with every resize: vg locks at vdd - 0.755 V at slow_cold against vdd - 0.64 V
 * at fast_low, and a guess 55 mV off sent the operating point into gmin stepping, which landed in
 * the kick-on state or took 15 minutes. So the control block below powers the circuit up on a 10 us
-* ramp, takes the core's and the op-amp's guesses from the end of that transient, and reloads the
+* ramp, takes the guesses from the end of that transient, and reloads the
 * circuit with them, so that the bench's own analysis starts Newton at the lock. The bench ramps its
 * supplies with pwl(0 0 10u {vdd}) for this, and names the blocks as the fixture does (xdut).
 
