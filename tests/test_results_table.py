@@ -193,7 +193,7 @@ def write_case(tmp_path, readme, vitane=TABLES / "vitane", crossings=TABLES / "v
         "--table", "signoff/vitane.toml", str(vitane / "spec" / "values.csv"),
         "--table", "signoff/vitane_crossings.toml", str(crossings / "spec" / "values.csv"),
         "--out", str(tmp_path / "results.rst"), "--startup-out", str(tmp_path / "startup.rst"),
-        "--readme", str(readme)])
+        "--readme", str(readme), "--pending", str(TABLES / "pending")])
 
 
 def outside_markers(text):
