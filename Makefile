@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim gmid test layout rules check clean records trim-sweep mismatch-200 dips startup-seeds plots datasheet
+.PHONY: all sim gmid test layout rules check clean records trim-sweep mismatch-200 dips startup-seeds sags comparator startup-codes plots datasheet
 
 all: sim
 
@@ -60,7 +60,7 @@ RECORD_JOBS ?= 3
 RECORDS := records/vitane_records.toml
 RECORD := $(PYTHON) scripts/records.py
 
-records: trim-sweep mismatch-200 startup-seeds dips
+records: trim-sweep mismatch-200 startup-seeds dips sags comparator startup-codes
 
 TRIM := signoff sim $(RECORDS) trim --samples 0
 trim-sweep: layout
@@ -86,11 +86,35 @@ startup-seeds: layout
 	$(RECORD) collect build/records/startup_seeds startup records/startup_seeds.csv --view extracted --command "$(SEEDS)"
 	$(RECORD) spread records/startup_seeds.csv settle_us
 
-# rail dips after lock, to 0.9, 0.5 and 0 V for 10 and 100 us
+# rail dips after lock, to 0.9, 0.5 and 0 V for 10 and 100 us, with 1 us edges
 DIPS := signoff sim records/vitane_records.toml dip --corner tt,slow_cold,fast_hot --at dip_v=0.9,0.5,0 --at dip_us=10,100
 dips: layout
 	$(DIPS) -j $(RECORD_JOBS) --out build/records/dips || true
 	$(RECORD) collect build/records/dips dip records/dips.csv --view extracted --command "$(DIPS)"
+
+# rail sags below the range after lock, held 20 ms, at slow_cold and at ff, -20 C
+SAGS := signoff sim records/vitane_records.toml sag --corner slow_cold,fast_hot --at sag_v=0.95,0.9,0.82 --at temp=-20
+sags: layout
+	$(SAGS) -j $(RECORD_JOBS) --out build/records/sags || true
+	$(RECORD) collect build/records/sags sag records/sags.csv --view extracted --command "$(SAGS)"
+
+# the start-up comparator's thresholds over 40 mismatch samples, at slow_cold and at ff, -20 C
+COMPARATOR := signoff sim $(RECORDS) comparator --at temp=-20 --samples 40
+comparator: layout
+	@set -e; for corner in slow_cold fast_hot; do \
+		echo "comparator thresholds at $$corner, -20 C"; \
+		$(COMPARATOR) --corner $$corner -j $(RECORD_JOBS) --out build/records/comparator_$$corner || true; \
+		$(RECORD) collect build/records/comparator_$$corner comparator records/comparator_$$corner.csv --view extracted \
+			--command "$(COMPARATOR) --corner $$corner"; \
+		$(RECORD) spread records/comparator_$$corner.csv rearm_mv; \
+		$(RECORD) spread records/comparator_$$corner.csv release_mv; \
+	done
+
+# the 10 ms start-up at the trim extremes, slow_cold and fast_hot at both temperature ends
+CODES := signoff sim records/vitane_records.toml startup --corner slow_cold,fast_hot --at code=0,31 --at ramp_us=10000 --at temp=-20,85
+startup-codes: layout
+	$(CODES) -j $(RECORD_JOBS) --out build/records/startup_codes || true
+	$(RECORD) collect build/records/startup_codes startup records/startup_codes.csv --view extracted --command "$(CODES)"
 
 # datasheet plots, from runs in build/plots, with PLOT_JOBS ngspice runs at a time
 PLOT_JOBS ?= 3

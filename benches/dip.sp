@@ -4,13 +4,12 @@
 .options method=gear reltol=1e-4
 
 * lock after a 10 us ramp, then dip both rails to dip_v for dip_us from 300 us
-* The rail falls and returns at 0.12 V/us, the specification's fastest ramp (1.2 V in 10 us). With
-* 1 us edges the 10 us dip to 0 V stopped ngspice at tt and slow_cold as the kick came on late and
-* hard on the rail's return, which is outside the specified ramps (design notes, Start-up).
+* Each edge takes edge_us, 1 us by default, ten times the specification's fastest ramp, so that
+* a dip to 0 V returns as hard as the rail can.
 * The dip's start is fixed at 300 us, where measure/dip.py looks for it.
-.param dip_v=0.5 dip_us=10
-.param dip_start=300e-6 slew=0.12e6
-.param edge={(vdd - dip_v) / slew}
+.param dip_v=0.5 dip_us=10 edge_us=1
+.param dip_start=300e-6
+.param edge={edge_us * 1e-6}
 .param dip_length={dip_us}
 .param rise_start={dip_start + edge + dip_length * 1e-6}
 .csparam stop_time={dip_start + 2 * edge + dip_length * 1e-6 + 400e-6}
@@ -18,9 +17,23 @@ vsupply supply 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + edge} {dip_v} 
 vsupply_startup supply_startup 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + edge} {dip_v} {rise_start} {dip_v} {rise_start + edge} {vdd})
 rsupply supply vdd 10
 
-.save v(vref) v(supply)
+.save v(vref) v(supply) v(vdd_startup) v(vss_startup)
 
 .control
+* largest excursion of a start-up node beyond its rails
+* Every net of the start-up and the four core nets it touches, against vdd_startup and
+* vss_startup. tests/test_excursion.py checks that the list names every net of the start-up.
+set startup_nodes = ( xdut.vg vref xdut.va xdut.va_tap xdut.xstartup.sense_1 xdut.xstartup.sense_2
++ xdut.xstartup.sense_3 xdut.xstartup.sense_4 xdut.xstartup.sense_5 xdut.xstartup.sense_6
++ xdut.xstartup.sense_7 xdut.xstartup.tail xdut.xstartup.tap_side xdut.xstartup.detect
++ xdut.xstartup.release xdut.xstartup.hold_1 xdut.xstartup.hold_2 xdut.xstartup.gain_load_1
++ xdut.xstartup.gain_load_2 xdut.xstartup.gain_load_3 xdut.xstartup.ready xdut.xstartup.zero_mid
++ xdut.xstartup.schmitt_p xdut.xstartup.kick_gate xdut.xstartup.schmitt_n xdut.xstartup.inject_top
++ xdut.xstartup.inject_1 xdut.xstartup.inject_2 xdut.xstartup.inject_3 xdut.xstartup.pull_mid )
+foreach node $startup_nodes
+  save v($node)
+end
+
 * Hold the step to 50 ns, as in the 10 us start-up, so that the kick's edges are resolved.
 tran 50n $&stop_time 0 50n
 let last = time[length(time) - 1]
@@ -28,6 +41,20 @@ if last < stop_time * 0.9999
   echo "error: the transient stopped at $&last s"
   quit 1
 end
+* the start-up's nodes against its rails
+let excursion = 0
+foreach node $startup_nodes
+  let above = vecmax(v($node) - v(vdd_startup))
+  let below = vecmax(v(vss_startup) - v($node))
+  if above > excursion
+    let excursion = above
+  end
+  if below > excursion
+    let excursion = below
+  end
+end
+echo "startup_excursion_v = $&excursion"
+
 set wr_singlescale
 wrdata dip.txt v(vref) v(supply)
 .endc

@@ -26,7 +26,7 @@ xload vref 0 cap_cmim w=36.5u l=36.5u
 .nodeset v(xopamp.first)={vdd-0.47} v(xopamp.mirror)={vdd-0.47} v(xopamp.tail)=0.37
 .nodeset v(xopamp.sink_gate)=0.25
 .nodeset v(xstartup.ready)={vdd} v(xstartup.kick_gate)=0 v(xstartup.release)={vdd} v(xstartup.detect)=0
-.nodeset v(xstartup.schmitt_p)={vdd} v(xstartup.schmitt_n)=0 v(xstartup.rail)={vdd}
+.nodeset v(xstartup.schmitt_p)=0.26 v(xstartup.schmitt_n)=0 v(xstartup.tail)={vdd-0.4} v(xstartup.tap_side)=0.1
 
 * Tian probe between the op-amp output and every gate on vg
 vprobe vg opamp_out dc 0 ac 1

@@ -8,13 +8,28 @@
 .csparam stop_time={ramp_us * 1e-6 + 400e-6}
 * Hold the step to 50 ns on a short ramp and 1 us on a long one, so that the kick's edges are resolved.
 .csparam max_step={ramp_us < 100 ? 50e-9 : 1e-6}
+.csparam half_rail={vdd / 2}
 vsupply supply 0 pwl(0 0 {ramp_us * 1e-6} {vdd})
 vsupply_startup supply_startup 0 pwl(0 0 {ramp_us * 1e-6} {vdd})
 rsupply supply vdd 10
 
-.save v(vref) v(supply) i(vsupply) i(vsupply_startup)
+.save v(vref) v(supply) v(vdd_startup) v(vss_startup) i(vsupply) i(vsupply_startup)
 
 .control
+* largest excursion of a start-up node beyond its rails
+* Every net of the start-up and the four core nets it touches, against vdd_startup and
+* vss_startup. tests/test_excursion.py checks that the list names every net of the start-up.
+set startup_nodes = ( xdut.vg vref xdut.va xdut.va_tap xdut.xstartup.sense_1 xdut.xstartup.sense_2
++ xdut.xstartup.sense_3 xdut.xstartup.sense_4 xdut.xstartup.sense_5 xdut.xstartup.sense_6
++ xdut.xstartup.sense_7 xdut.xstartup.tail xdut.xstartup.tap_side xdut.xstartup.detect
++ xdut.xstartup.release xdut.xstartup.hold_1 xdut.xstartup.hold_2 xdut.xstartup.gain_load_1
++ xdut.xstartup.gain_load_2 xdut.xstartup.gain_load_3 xdut.xstartup.ready xdut.xstartup.zero_mid
++ xdut.xstartup.schmitt_p xdut.xstartup.kick_gate xdut.xstartup.schmitt_n xdut.xstartup.inject_top
++ xdut.xstartup.inject_1 xdut.xstartup.inject_2 xdut.xstartup.inject_3 xdut.xstartup.pull_mid )
+foreach node $startup_nodes
+  save v($node)
+end
+
 tran $&max_step $&stop_time 0 $&max_step
 let last = time[length(time) - 1]
 if last < stop_time * 0.9999
@@ -28,6 +43,26 @@ let vref_peak = vecmax(v(vref))
 let idd_peak = vecmax(supply_current) * 1e6
 echo "vref_peak_v = $&vref_peak"
 echo "idd_peak_ua = $&idd_peak"
+
+* the comparator's input from the last release on, against its re-arm threshold
+meas tran release_at when v(xdut.xstartup.kick_gate)=$&half_rail fall=last
+meas tran release_floor min v(vref,xdut.va_tap) from=$&release_at to=$&stop_time
+let release_floor_mv = release_floor * 1e3
+echo "release_floor_mv = $&release_floor_mv"
+
+* the start-up's nodes against its rails
+let excursion = 0
+foreach node $startup_nodes
+  let above = vecmax(v($node) - v(vdd_startup))
+  let below = vecmax(v(vss_startup) - v($node))
+  if above > excursion
+    let excursion = above
+  end
+  if below > excursion
+    let excursion = below
+  end
+end
+echo "startup_excursion_v = $&excursion"
 
 set wr_singlescale
 wrdata startup.txt v(vref) v(supply)

@@ -92,7 +92,7 @@ def test_cases_write_the_table(tmp_path):
     assert "   * - loop_phase_margin\n     - 76.29\n     - 81.34\n     - 86.87\n     - deg\n" in text
     assert "   * - noise_10k\n     - 312.5\n     -\n     - 410.4\n" in text
     assert "   * - vref_sigma\n     -\n     - 0.004594\n     -\n     - V\n" in text
-    assert text.count("not measured") == 15
+    assert text.count("not measured") == 17
 
 
 BAD = {

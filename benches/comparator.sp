@@ -1,0 +1,46 @@
+* Vitane start-up comparator bench
+.include ip/vitane.spice
+.options method=gear reltol=1e-4
+
+* rail ramp, 10 us, then the comparator's input swept down and back from 100 us
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 10
+vsupply_startup supply_startup 0 pwl(0 0 10u {vdd})
+rsupply_startup supply_startup vdd_startup 10
+vground_startup vss_startup 0 0
+
+* trim at code 10000
+rtrim4 vdd trim4 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* reference buffer input
+xload vref 0 cap_cmim w=36.5u l=36.5u
+
+* blocks wired as in the top level, the start-up's va_tap pin through the sweep
+* The core holds every net at its locked value through its own impedances. The sweep raises the
+* start-up's va_tap by up to 0.3 V at 1 mV/us and lowers it again, so vref - va_tap at the pin
+* passes the re-arm threshold on the way up and the release threshold on the way down. At that
+* rate the trigger's delay of a few us reads as a few mV, late in both directions.
+xcore vdd 0 vg va vb vref ibn va_tap r3_4 r3_3 r3_2 r3_1 r3_0 vitane_core
+xopamp vdd 0 vb va vg ibn vitane_opamp
+xstartup vdd_startup vss_startup vg vref va startup_va_tap vitane_startup
+xtrim r3_4 r3_3 r3_2 r3_1 r3_0 trim4 trim3 trim2 trim1 trim0 0 vitane_trim
+vsweep startup_va_tap va_tap pwl(0 0 100u 0 400u 0.3 700u 0)
+
+.save v(vref) v(startup_va_tap) v(vdd_startup) v(xstartup.kick_gate)
+
+.control
+* Hold the step to 0.2 us, a fifth of a mV of sweep.
+tran 0.2u 750u 0 0.2u
+let last = time[length(time) - 1]
+if last < 749.9e-6
+  echo "error: the transient stopped at $&last s"
+  quit 1
+end
+set wr_singlescale
+wrdata comparator.txt v(vref,startup_va_tap) v(xstartup.kick_gate) v(vdd_startup)
+.endc
+.end
