@@ -21,22 +21,24 @@ xload vref 0 cap_cmim w=36.5u l=36.5u
 
 * blocks wired as in the top level, the start-up's va_tap pin through the sweep
 * The core holds every net at its locked value through its own impedances. The sweep raises the
-* start-up's va_tap by up to 0.3 V at 1 mV/us and lowers it again, so vref - va_tap at the pin
-* passes the re-arm threshold on the way up and the release threshold on the way down. At that
-* rate the trigger's delay of a few us reads as a few mV, late in both directions.
+* start-up's va_tap, so that vref - va_tap at the pin falls, by 60 mV in 20 us from 100 us, then
+* by 100 mV more at 1 mV/us, and returns at 1 mV/us. With vref - va_tap near 130 mV at lock at
+* slow_cold and at ff, -20 C, the pin's input passes the re-arm threshold on the way down and the
+* release threshold on the way back. At that rate the trigger's delay of a few us reads as a few
+* mV, late in both directions. A corner whose lock sits far from 130 mV needs its own sweep.
 xcore vdd 0 vg va vb vref ibn va_tap r3_4 r3_3 r3_2 r3_1 r3_0 vitane_core
 xopamp vdd 0 vb va vg ibn vitane_opamp
 xstartup vdd_startup vss_startup vg vref va startup_va_tap vitane_startup
 xtrim r3_4 r3_3 r3_2 r3_1 r3_0 trim4 trim3 trim2 trim1 trim0 0 vitane_trim
-vsweep startup_va_tap va_tap pwl(0 0 100u 0 400u 0.3 700u 0)
+vsweep startup_va_tap va_tap pwl(0 0 100u 0 120u 0.06 220u 0.16 380u 0)
 
 .save v(vref) v(startup_va_tap) v(vdd_startup) v(xstartup.kick_gate)
 
 .control
-* Hold the step to 0.2 us, a fifth of a mV of sweep.
-tran 0.2u 750u 0 0.2u
+* Hold the step to 0.25 us, a quarter of a mV of sweep.
+tran 0.25u 400u 0 0.25u
 let last = time[length(time) - 1]
-if last < 749.9e-6
+if last < 399.9e-6
   echo "error: the transient stopped at $&last s"
   quit 1
 end

@@ -24,8 +24,9 @@ set startup_nodes = ( xdut.vg vref xdut.va xdut.va_tap xdut.xstartup.sense_1 xdu
 + xdut.xstartup.sense_7 xdut.xstartup.tail xdut.xstartup.tap_side xdut.xstartup.detect
 + xdut.xstartup.release xdut.xstartup.hold_1 xdut.xstartup.hold_2 xdut.xstartup.gain_load_1
 + xdut.xstartup.gain_load_2 xdut.xstartup.gain_load_3 xdut.xstartup.ready xdut.xstartup.zero_mid
-+ xdut.xstartup.schmitt_p xdut.xstartup.kick_gate xdut.xstartup.schmitt_n xdut.xstartup.inject_top
-+ xdut.xstartup.inject_1 xdut.xstartup.inject_2 xdut.xstartup.inject_3 xdut.xstartup.pull_mid )
++ xdut.xstartup.kick_gate xdut.xstartup.kick_hold xdut.xstartup.schmitt_p xdut.xstartup.schmitt_n
++ xdut.xstartup.inject_top xdut.xstartup.inject_1 xdut.xstartup.inject_2 xdut.xstartup.inject_3
++ xdut.xstartup.pull_mid )
 foreach node $startup_nodes
   save v($node)
 end
@@ -46,7 +47,8 @@ echo "idd_peak_ua = $&idd_peak"
 
 * the comparator's input from the last release on, against its re-arm threshold
 meas tran release_at when v(xdut.xstartup.kick_gate)=$&half_rail fall=last
-meas tran release_floor min v(vref,xdut.va_tap) from=$&release_at to=$&stop_time
+let comparator_input = v(vref) - v(xdut.va_tap)
+meas tran release_floor min comparator_input from=$&release_at to=$&stop_time
 let release_floor_mv = release_floor * 1e3
 echo "release_floor_mv = $&release_floor_mv"
 

@@ -4,7 +4,9 @@
 
 * core current sense, tail of the ratio comparator
 * 0.15 / 180 um in all, 1/1200 of an 8 / 8 um core unit in W/L and without the unit's 150 mV of
-* degeneration, so it carries a few nA at lock and nothing at zero current.
+* degeneration, so it carries a few nA at lock and nothing at zero current. The tail has no
+* capacitor. A 100 fF one took most of the sense current while vg moved, and the starved pair let
+* detect fall during the kick.
 * Keep the channel split into eight segments. A single 180 um channel in the quasi-static model
 * throws its gate charge onto the tail when vg steps, which drove the tail to -2 V in transient.
 xsense_1 sense_1 vg vdd_startup vdd_startup sg13_lv_pmos w=0.15u l=22.5u
@@ -15,8 +17,6 @@ xsense_5 sense_5 vg sense_4 vdd_startup sg13_lv_pmos w=0.15u l=22.5u
 xsense_6 sense_6 vg sense_5 vdd_startup sg13_lv_pmos w=0.15u l=22.5u
 xsense_7 sense_7 vg sense_6 vdd_startup sg13_lv_pmos w=0.15u l=22.5u
 xsense_8 tail vg sense_7 vdd_startup sg13_lv_pmos w=0.15u l=22.5u
-* about 100 fF to the rail, holds the tail through edges of vg
-xtail_cap tail vdd_startup cap_cmim w=8u l=8u
 
 * ratio comparator, vref against va_tap
 * Units of 1 / 2 um run at gm/ID 31 (L 2u, tt table). Three vref units against one va_tap unit
@@ -28,19 +28,21 @@ xref_3 detect vref tail vdd_startup sg13_lv_pmos w=1u l=2u
 
 * mirror load with switched hold units
 * Units of 1 / 1 um at gm/ID 31 (L 1u, tt table). Two diode units against one output unit set the
-* release, and the two hold units, on once released, set the re-arm. detect sits at vss at lock,
-* so the output unit has no drain voltage to leak through.
+* release, and the two hold units, on once released, set the re-arm. The comparator bench gives
+* the thresholds that these make (design notes, Start-up). detect sits at vss at lock, so the
+* output unit, whose off current is 12 nA at ff, 85 C, has no drain voltage to leak through.
 xdiode_1 tap_side tap_side vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xdiode_2 tap_side tap_side vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xout detect tap_side vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+* switches at 0.3 / 0.13 um, the least gate area that the release edge has to move
 xhold_1 detect release hold_1 vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xhold_2 detect release hold_2 vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xhold_mirror_1 hold_1 tap_side vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xhold_mirror_2 hold_2 tap_side vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 
 * gain stage to ready
-* Load of 0.15 / 60 um in four segments, three times the sense W/L, so ready is pulled up by a
-* copy of the core current whenever the core runs.
+* Load of 0.15 / 60 um in four segments, three times the sense W/L and straight from the rail,
+* so ready is pulled up by a copy of the core current whenever the core runs.
 xgain_load_1 gain_load_1 vg vdd_startup vdd_startup sg13_lv_pmos w=0.15u l=15u
 xgain_load_2 gain_load_2 vg gain_load_1 vdd_startup sg13_lv_pmos w=0.15u l=15u
 xgain_load_3 gain_load_3 vg gain_load_2 vdd_startup sg13_lv_pmos w=0.15u l=15u
@@ -57,6 +59,17 @@ xgain ready detect vss_startup vss_startup sg13_lv_nmos w=1u l=0.13u
 xzero_limit ready vg zero_mid vss_startup sg13_lv_nmos w=0.15u l=16u
 xzero zero_mid vg vref vss_startup sg13_lv_nmos w=0.15u l=0.13u
 
+* kick hold
+* While the kick is on, a 0.15 / 16 um NMOS from ready into vref with its gate on vg holds ready
+* low until vg comes within about 0.2 V of vref. Its long channel has no halo, so it takes over
+* where xzero lets go, with vref near 0.25 V, and hands over to the comparator once the core
+* carries enough current for the sense copy to beat the NMOS leakage on detect. Without it the
+* release came at vref - va_tap = -46 mV at slow_cold, 85 C. At 1 / 4 um it pulled vref down to
+* 0.12 V through ready while ready sat below vref, so it is narrow and long. At lock its switch
+* is off, and its gate sits within 0.1 V of its source.
+xkick_hold_switch ready kick_gate kick_hold vss_startup sg13_lv_nmos w=0.3u l=0.13u
+xkick_hold kick_hold vg vref vss_startup sg13_lv_nmos w=0.15u l=16u
+
 * Schmitt trigger, inverting, ready to kick_gate
 * PMOS at L 1u and NMOS at 0.3 / 0.13 um for the least leakage with their inputs at a rail.
 xschmitt_p_top schmitt_p ready vdd_startup vdd_startup sg13_lv_pmos w=0.3u l=1u
@@ -64,9 +77,13 @@ xschmitt_p_bottom kick_gate ready schmitt_p vdd_startup sg13_lv_pmos w=0.3u l=1u
 xschmitt_p_feedback vss_startup kick_gate schmitt_p vdd_startup sg13_lv_pmos w=0.3u l=1u
 xschmitt_n_top kick_gate ready schmitt_n vss_startup sg13_lv_nmos w=0.3u l=0.13u
 xschmitt_n_bottom schmitt_n ready vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
+* 0.15 / 16 um limits the current through the trigger as ready rises to about 1 uA. At
+* 0.3 / 0.13 um it drew 10 uA there and ngspice stopped at the edge at slow_cold. One device,
+* not a stack, so that no inner node is left to float when kick_gate falls.
 xschmitt_n_feedback vdd_startup kick_gate schmitt_n vss_startup sg13_lv_nmos w=0.15u l=16u
 
 * release inverter
+* single devices, so that no inner node floats at the edge, with the trigger's unit sizes
 xrelease_p release kick_gate vdd_startup vdd_startup sg13_lv_pmos w=0.3u l=1u
 xrelease_n release kick_gate vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
 
@@ -83,13 +100,17 @@ xinject_3 inject_3 vss_startup inject_2 vdd_startup sg13_lv_pmos w=0.15u l=6u
 xinject_4 va vss_startup inject_3 vdd_startup sg13_lv_pmos w=0.15u l=6u
 
 * kick, a pull-down on vg at zero current
-* The same detection as xzero, from vg into vref, so it pulls only while vg sits a threshold above
-* vref and fades before lock. 0.15 / 16 um above it limits it to 1.1 to 2.0 uA, well under the
-* 8 to 33 uA that the op-amp's output sources.
+* 1 / 4 um from vg into vref, the same detection as xzero, so it pulls only while vg sits a
+* threshold above vref, where the op-amp has too little tail current to move vg, and it has faded
+* before lock. Its long channel has no halo, so it conducts down to vg - vref of about 0.3 V.
+* 0.15 / 4 um above it limits it to 4 to 8 uA at zero current, where the op-amp is not biased.
 xpull_limit vg kick_gate pull_mid vss_startup sg13_lv_nmos w=0.15u l=4u
 xpull_zero pull_mid vg vref vss_startup sg13_lv_nmos w=1u l=4u
 
 * regeneration charge
+* About 35 fF of NMOS gate on kick_gate and 10 fF on each inner node of the trigger, so that the
+* trigger's edge is carried by charge. zero_mid gets 10 fF so that vg's fall after the kick does not
+* couple it below vss. Each gate sits at vss at lock or, on zero_mid and schmitt_p, near 0.4 V.
 xcap_kick_gate vss_startup kick_gate vss_startup vss_startup sg13_lv_nmos w=2u l=2u
 xcap_schmitt_p vdd_startup schmitt_p vdd_startup vdd_startup sg13_lv_pmos w=1u l=1u
 xcap_schmitt_n vss_startup schmitt_n vss_startup vss_startup sg13_lv_nmos w=1u l=1u
