@@ -8,15 +8,15 @@
 .param bit2={floor(code / 4) - 2 * floor(code / 8)}
 .param bit1={floor(code / 2) - 2 * floor(code / 4)}
 .param bit0={code - 2 * floor(code / 2)}
-rtrim4_high vdd trim4 {bit4 > 0.5 ? 1e3 : 1e12}
+rtrim4 vdd trim4 {bit4 > 0.5 ? 1e3 : 1e12}
 rtrim4_low trim4 0 {bit4 > 0.5 ? 1e12 : 1e3}
-rtrim3_high vdd trim3 {bit3 > 0.5 ? 1e3 : 1e12}
+rtrim3 vdd trim3 {bit3 > 0.5 ? 1e3 : 1e12}
 rtrim3_low trim3 0 {bit3 > 0.5 ? 1e12 : 1e3}
-rtrim2_high vdd trim2 {bit2 > 0.5 ? 1e3 : 1e12}
+rtrim2 vdd trim2 {bit2 > 0.5 ? 1e3 : 1e12}
 rtrim2_low trim2 0 {bit2 > 0.5 ? 1e12 : 1e3}
-rtrim1_high vdd trim1 {bit1 > 0.5 ? 1e3 : 1e12}
+rtrim1 vdd trim1 {bit1 > 0.5 ? 1e3 : 1e12}
 rtrim1_low trim1 0 {bit1 > 0.5 ? 1e12 : 1e3}
-rtrim0_high vdd trim0 {bit0 > 0.5 ? 1e3 : 1e12}
+rtrim0 vdd trim0 {bit0 > 0.5 ? 1e3 : 1e12}
 rtrim0_low trim0 0 {bit0 > 0.5 ? 1e12 : 1e3}
 
 * reference buffer input
