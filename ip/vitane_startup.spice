@@ -112,6 +112,10 @@ xpull_zero pull_mid vg vref vss_startup sg13_lv_nmos w=1u l=4u
 * trigger's edge is carried by charge. zero_mid gets 10 fF so that vg's fall after the kick does not
 * couple it below vss. Each gate sits at vss at lock or, on zero_mid and schmitt_p, near 0.4 V.
 xcap_kick_gate vss_startup kick_gate vss_startup vss_startup sg13_lv_nmos w=2u l=2u
+* About 35 fF of PMOS gate from ready to the rail, so that the trigger's input is not a node of a
+* few fF inside the trigger's own feedback. Without it ngspice stopped at the release's edge at
+* tt, -20 C on the 10 us ramp. A PMOS, so that its gate sits at its body's rail at lock.
+xcap_ready vdd_startup ready vdd_startup vdd_startup sg13_lv_pmos w=2u l=2u
 xcap_schmitt_p vdd_startup schmitt_p vdd_startup vdd_startup sg13_lv_pmos w=1u l=1u
 xcap_schmitt_n vss_startup schmitt_n vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xcap_zero_mid vss_startup zero_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1u
