@@ -25,7 +25,6 @@ set startup_nodes = ( xdut.vg vref xdut.va xdut.va_tap xdut.xstartup.sense_1 xdu
 + xdut.xstartup.release xdut.xstartup.hold_1 xdut.xstartup.hold_2 xdut.xstartup.gain_load_1
 + xdut.xstartup.gain_load_2 xdut.xstartup.gain_load_3 xdut.xstartup.ready xdut.xstartup.zero_mid
 + xdut.xstartup.kick_gate xdut.xstartup.kick_hold xdut.xstartup.schmitt_p xdut.xstartup.schmitt_n
-+ xdut.xstartup.inject_top xdut.xstartup.inject_1 xdut.xstartup.inject_2 xdut.xstartup.inject_3
 + xdut.xstartup.pull_mid )
 foreach node $startup_nodes
   save v($node)

@@ -88,16 +88,13 @@ xrelease_p release kick_gate vdd_startup vdd_startup sg13_lv_pmos w=0.3u l=1u
 xrelease_n release kick_gate vss_startup vss_startup sg13_lv_nmos w=0.3u l=0.13u
 
 * kick, a current into va
-* A switch at the rail, then 0.15 / 24 um in four segments with their gates on vss_startup, 170 nA
-* at ss, -20 C to 380 nA at ff, -20 C. The segments' gates never move, so their channels stay
-* joined to va when the switch opens and no inner node is left to float. With the diodes off the
-* current puts tens of mV across the op-amp's inputs, so the op-amp itself lowers vg. Near lock it
-* moves va by a few mV, so the release is a small step.
-xinject_switch inject_top release vdd_startup vdd_startup sg13_lv_pmos w=0.3u l=0.13u
-xinject_1 inject_1 vss_startup inject_top vdd_startup sg13_lv_pmos w=0.15u l=6u
-xinject_2 inject_2 vss_startup inject_1 vdd_startup sg13_lv_pmos w=0.15u l=6u
-xinject_3 inject_3 vss_startup inject_2 vdd_startup sg13_lv_pmos w=0.15u l=6u
-xinject_4 va vss_startup inject_3 vdd_startup sg13_lv_pmos w=0.15u l=6u
+* One 0.15 / 24 um PMOS with its gate on release, 170 nA at ss, -20 C to 380 nA at ff, -20 C. With
+* the diodes off the current puts tens of mV across the op-amp's inputs, so the op-amp itself
+* lowers vg. Near lock it moves vref by about 15 mV, so the release is a small step. One device,
+* with its channel charge going to the rail and to va, because the inner nodes of a segmented
+* chain floated once it was off and were thrown 0.69 V above the rail at release and to -1.87 V
+* on the rail's return from a dip.
+xinject va release vdd_startup vdd_startup sg13_lv_pmos w=0.15u l=24u
 
 * kick, a pull-down on vg at zero current
 * 1 / 4 um from vg into vref, the same detection as xzero, so it pulls only while vg sits a
@@ -111,12 +108,14 @@ xpull_zero pull_mid vg vref vss_startup sg13_lv_nmos w=1u l=4u
 * About 35 fF of NMOS gate on kick_gate and 10 fF on each inner node of the trigger, so that the
 * trigger's edge is carried by charge. zero_mid gets 10 fF so that vg's fall after the kick does not
 * couple it below vss. Each gate sits at vss at lock or, on zero_mid and schmitt_p, near 0.4 V.
+* All of them go to vss_startup. schmitt_p's, taken to vdd_startup, carried a dip of the rail onto
+* it and threw it to -0.75 V.
 xcap_kick_gate vss_startup kick_gate vss_startup vss_startup sg13_lv_nmos w=2u l=2u
 * About 35 fF of PMOS gate from ready to the rail, so that the trigger's input is not a node of a
 * few fF inside the trigger's own feedback. Without it ngspice stopped at the release's edge at
 * tt, -20 C on the 10 us ramp. A PMOS, so that its gate sits at its body's rail at lock.
 xcap_ready vdd_startup ready vdd_startup vdd_startup sg13_lv_pmos w=2u l=2u
-xcap_schmitt_p vdd_startup schmitt_p vdd_startup vdd_startup sg13_lv_pmos w=1u l=1u
+xcap_schmitt_p vss_startup schmitt_p vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xcap_schmitt_n vss_startup schmitt_n vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xcap_zero_mid vss_startup zero_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 
