@@ -15,33 +15,20 @@
 .nodeset v(xdut.ibn)={lock_ibn} v(xdut.xopamp.first)={lock_first} v(xdut.xopamp.mirror)={lock_mirror}
 .nodeset v(xdut.xopamp.tail)={lock_tail} v(xdut.xopamp.sink_gate)={lock_sink_gate}
 
-* Guess the start-up's inner nodes too. Without them the drift bench's operating point at ss failed
-* gmin and source stepping and settled with the kick on.
-.nodeset v(xdut.xstartup.ready)={vdd} v(xdut.xstartup.kick_gate)=0 v(xdut.xstartup.release)={vdd}
-.nodeset v(xdut.xstartup.detect)=0
-.nodeset v(xdut.xstartup.schmitt_p)=0.26 v(xdut.xstartup.schmitt_n)=0 v(xdut.xstartup.rail)={vdd}
-.nodeset v(xdut.xstartup.tail)={vdd-0.29} v(xdut.xstartup.tap_side)=0.15 v(xdut.xstartup.zero_mid)=0.41
-.nodeset v(xdut.xstartup.gain_load_1)={vdd} v(xdut.xstartup.gain_load_2)={vdd} v(xdut.xstartup.gain_load_3)={vdd}
-.nodeset v(xdut.xstartup.gain_mid)=0 v(xdut.xstartup.kick_mid)=0
-.nodeset v(xdut.xstartup.slow)=0 v(xdut.xstartup.hold_1)=0 v(xdut.xstartup.hold_2)=0 v(xdut.xstartup.release_mid)=0
-
-
-* start-up, from the power-up
-* A later .nodeset on a node replaces an earlier one, so these replace the start-up's fixed guesses
-* above once the power-up has run. With those alone, Newton failed at ff_wcs after the mirror resize
-* and true gmin stepping ran for 14 minutes.
-.param lock_startup_ready=0 lock_startup_kick_gate=0 lock_startup_release=0 lock_startup_detect=0
-.param lock_startup_schmitt_p=0 lock_startup_schmitt_n=0 lock_startup_rail=0 lock_startup_tail=0
-.param lock_startup_tap_side=0 lock_startup_zero_mid=0 lock_startup_gain_load_1=0 lock_startup_gain_load_2=0
-.param lock_startup_gain_load_3=0 lock_startup_gain_mid=0 lock_startup_kick_mid=0 lock_startup_slow=0
-.param lock_startup_hold_1=0 lock_startup_hold_2=0 lock_startup_release_mid=0
+* start-up's inner nodes, released, then from the power-up
+* Without them the drift bench's operating point at ss failed gmin and source stepping and settled
+* with the kick on, and after the mirror resize Newton failed at ff_wcs and gmin stepping ran for
+* 14 minutes.
+.param lock_startup_ready={vdd} lock_startup_kick_gate=0 lock_startup_release={vdd} lock_startup_detect=0
+.param lock_startup_schmitt_p=0.26 lock_startup_schmitt_n=0 lock_startup_tail={vdd-0.4} lock_startup_tap_side=0.1
+.param lock_startup_zero_mid=0.41 lock_startup_gain_load_1={vdd} lock_startup_gain_load_2={vdd} lock_startup_gain_load_3={vdd}
+.param lock_startup_hold_1=0 lock_startup_hold_2=0 lock_startup_kick_hold=0 lock_startup_pull_mid=0
 .nodeset v(xdut.xstartup.ready)={lock_startup_ready} v(xdut.xstartup.kick_gate)={lock_startup_kick_gate} v(xdut.xstartup.release)={lock_startup_release}
 .nodeset v(xdut.xstartup.detect)={lock_startup_detect} v(xdut.xstartup.schmitt_p)={lock_startup_schmitt_p} v(xdut.xstartup.schmitt_n)={lock_startup_schmitt_n}
-.nodeset v(xdut.xstartup.rail)={lock_startup_rail} v(xdut.xstartup.tail)={lock_startup_tail} v(xdut.xstartup.tap_side)={lock_startup_tap_side}
-.nodeset v(xdut.xstartup.zero_mid)={lock_startup_zero_mid} v(xdut.xstartup.gain_load_1)={lock_startup_gain_load_1} v(xdut.xstartup.gain_load_2)={lock_startup_gain_load_2}
-.nodeset v(xdut.xstartup.gain_load_3)={lock_startup_gain_load_3} v(xdut.xstartup.gain_mid)={lock_startup_gain_mid} v(xdut.xstartup.kick_mid)={lock_startup_kick_mid}
-.nodeset v(xdut.xstartup.slow)={lock_startup_slow} v(xdut.xstartup.hold_1)={lock_startup_hold_1} v(xdut.xstartup.hold_2)={lock_startup_hold_2}
-.nodeset v(xdut.xstartup.release_mid)={lock_startup_release_mid}
+.nodeset v(xdut.xstartup.tail)={lock_startup_tail} v(xdut.xstartup.tap_side)={lock_startup_tap_side} v(xdut.xstartup.zero_mid)={lock_startup_zero_mid}
+.nodeset v(xdut.xstartup.gain_load_1)={lock_startup_gain_load_1} v(xdut.xstartup.gain_load_2)={lock_startup_gain_load_2} v(xdut.xstartup.gain_load_3)={lock_startup_gain_load_3}
+.nodeset v(xdut.xstartup.hold_1)={lock_startup_hold_1} v(xdut.xstartup.hold_2)={lock_startup_hold_2} v(xdut.xstartup.kick_hold)={lock_startup_kick_hold}
+.nodeset v(xdut.xstartup.pull_mid)={lock_startup_pull_mid}
 
 .control
 * power up
@@ -92,8 +79,6 @@ let guess = v(xdut.xstartup.schmitt_p)[last]
 alterparam lock_startup_schmitt_p = $&guess
 let guess = v(xdut.xstartup.schmitt_n)[last]
 alterparam lock_startup_schmitt_n = $&guess
-let guess = v(xdut.xstartup.rail)[last]
-alterparam lock_startup_rail = $&guess
 let guess = v(xdut.xstartup.tail)[last]
 alterparam lock_startup_tail = $&guess
 let guess = v(xdut.xstartup.tap_side)[last]
@@ -106,18 +91,14 @@ let guess = v(xdut.xstartup.gain_load_2)[last]
 alterparam lock_startup_gain_load_2 = $&guess
 let guess = v(xdut.xstartup.gain_load_3)[last]
 alterparam lock_startup_gain_load_3 = $&guess
-let guess = v(xdut.xstartup.gain_mid)[last]
-alterparam lock_startup_gain_mid = $&guess
-let guess = v(xdut.xstartup.kick_mid)[last]
-alterparam lock_startup_kick_mid = $&guess
-let guess = v(xdut.xstartup.slow)[last]
-alterparam lock_startup_slow = $&guess
 let guess = v(xdut.xstartup.hold_1)[last]
 alterparam lock_startup_hold_1 = $&guess
 let guess = v(xdut.xstartup.hold_2)[last]
 alterparam lock_startup_hold_2 = $&guess
-let guess = v(xdut.xstartup.release_mid)[last]
-alterparam lock_startup_release_mid = $&guess
+let guess = v(xdut.xstartup.kick_hold)[last]
+alterparam lock_startup_kick_hold = $&guess
+let guess = v(xdut.xstartup.pull_mid)[last]
+alterparam lock_startup_pull_mid = $&guess
 
 * reload with the guesses
 reset
