@@ -72,11 +72,14 @@ PSP gate noise
 Start-up
 --------
 
-The start-up senses the core current with a long PMOS on vg, compares vref with va_tap, and pulls
-vg down through a kick until the comparator sees the core running. A Schmitt trigger turns the
-comparator's slow output into one release, hold units give the comparator its hysteresis, and a
-limiter on va_tap lets the kick go over microseconds. The figures below are from the extracted
-core with the other blocks as schematics unless an entry says otherwise.
+The start-up senses the core current with a long PMOS on vg and compares vref with va_tap in a
+ratio comparator whose tail is that PMOS. While the comparator asks for a kick, the start-up
+pushes 170 to 380 nA into va, the op-amp's inverting input, so that the op-amp itself lowers vg,
+and a pull-down from vg into vref moves vg while vg sits a threshold above vref, where the
+op-amp has no tail current. Hold units give the comparator its hysteresis, a gain stage whose
+load is a copy of the core current drives ready from rail to rail, and a Schmitt trigger turns
+ready into one release. The figures below are from the extracted core with the other blocks as
+schematics unless an entry says otherwise.
 
 No kick from zero current
    The kit's NMOS off leakage is far above the PMOS subthreshold current, so the comparator first
@@ -93,30 +96,8 @@ Zero-current detector on at lock
    while vg - vref is +0.074 V at lock, so it carried 1.3 nA into vref and passed supply ripple to
    it (0.084 V of margin). It is now 0.15 / 0.13 um, whose halo raises the threshold to 0.40 V at
    fast_hot, under a 0.15 / 16 um limiter that keeps it from kicking again on the dip of vref after
-   a release. Its margin at lock, the model's threshold less VGS from the idle bench, is 0.61 V
-   (tt), 0.58 V (slow_cold), 0.32 V (fast_hot), 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V
-   (fast_low), and the start-up exchanges at most 2.07 nA (ff_wcs) with the core's four nets.
-
-Kick against the op-amp (four attempts)
-   The first kick, two 4 / 0.13 um sinking about 1 mA, held vg at 2 mV, so vref followed the rail
-   (1.15 V for 8.9 us at fast_hot), and ngspice stopped at its edge at tt, 85 C on the 10 us ramp
-   and in 8 of 40 idle mismatch samples. A 0.15 / 8 um kick of about 2 uA behind a 0.6 pF soft gate
-   was too weak for a state with the diodes off (vref 0.19 V, va 0.33 V), where the op-amp, biased
-   through ibn, holds vg at 0.51 V. The operating point at slow_cold settled there, so every
-   small-signal bench at slow_cold failed its window. A follower lifting va during the kick left no
-   operating point at slow_cold. Two 1 / 0.5 um ended that state, but at fast_hot the wound-up
-   op-amp threw vg to the rail at each release and the block cycled near 25 us, and two 2 / 0.13 um
-   cycled in some mismatch samples. The kick is back to two 4 / 0.13 um, and about 10 fF of MOS
-   gate on the trigger's, the release's and the hold loop's inner nodes ended its stop at tt,
-   85 C. 15 fF of cap_cmim there did too, but kept the operating point at ss from converging.
-
-Operating point of the drift bench at slow_cold
-   With the gate capacitance in the start-up, the drift bench's operating point at ss failed gmin
-   and source stepping, and ngspice's transient fallback settled with the kick on and vref at
-   0.82 V. That state is not a latch: a transient at ss, 1.08 V, 25 C started from it lets go within
-   28 us and locks at 0.6035 V. benches/nodeset.spice now also guesses the start-up's inner nodes,
-   and drift at slow_cold reads 27.0 ppm/C (``signoff sim signoff/vitane.toml drift --corner
-   slow_cold``).
+   a release. The idle bench prints its margin at lock, the model's threshold less VGS, as
+   zero_margin_v.
 
 How low a rail the loop holds
    A release can come at a rail where the loop cannot hold. With the start-up taken out, the locked
@@ -126,96 +107,6 @@ How low a rail the loop holds
    -20 C and 1.08 V, 15 uA at tt and 23 to 33 uA at ff, 1.32 V. A PMOS threshold on vdd - va cannot
    place the release inside 0.95 to 1.03 V at both ss, -20 C (va 0.675 V) and ff, 85 C, so the
    criterion stays soft, and a release below the hold rail must not kick again abruptly.
-
-Release thrown past lock
-   In the idle mismatch run at tt, samples 7, 9, 10 and 12 stopped near 12 us. The kick's limiter,
-   0.15 / 4 um into 240 fF, let kick_gate fall at about 2 V/us, so the wound-up op-amp threw vg
-   0.15 V past lock, vref sagged to 0.315 V and the stop came at the next kick (sample 9 with
-   method=trap, a diagnosis only). The limiter is now 0.15 / 40 um into about 1 pF of NMOS gate,
-   14 to 50 nA over the corners, so the kick lets go at 0.015 to 0.05 V/us. Samples 7 and 9 then
-   lock after one release, vref dipping to about 0.53 V at 18 us.
-
-Release at a low rail (five attempts)
-   With the soft release, the 10 ms ramp at fast_hot, -20 C stopped at 4.74 ms. ready had no
-   defined pull-down once the comparator said "released", xrail's leakage charged its 25 fF
-   cap_cmim until the kick let go at a 0.62 V rail, the loop could not hold, and the stop came at
-   the next kick. From an .ic just before, or with method=trap, it locked, so that edge is stiff in
-   the simulator. No simulator setting was changed. Loads of ready, each on the 10 ms ramp at -20 C:
-
-   ======================================================  ===============  ===========
-   ready's load                                            fast_hot         slow_cold
-   ======================================================  ===============  ===========
-   cap_cmim 4 / 4 um (before)                              stops, 4.74 ms   locks
-   a sink on va_tap behind a switch on kick_gate           never lets go    not recorded
-   the same sink, gain chain bypassed during the kick      stops, 4.51 ms   locks
-   10 fF MOS gates on the gain chain's nodes               stops, 5.66 ms   not run
-   cap_cmim 13 / 13 um, about 250 fF                       stops, 5.51 ms   locks
-   4 / 4 um NMOS gate, channel on vss                      locks            stops, 7.98 ms
-   the same, with a 0.15 / 20 um limiter on the kick       locks            locks
-   4 / 4 um NMOS gate, channel on release                  locks            locks
-   ======================================================  ===============  ===========
-
-   A sink gated by va_tap is weak at a low rail with little core current. The NMOS gate works
-   through its gate current, 0.2 to 2 nA with ready at 0.5 to 0.8 V at ff, -20 C, so the release
-   comes near a 0.8 V rail, where the loop holds vref near 0.53 V. With its channel on vss it drew
-   59 nA from ready at fast_hot at lock, and its limiter made the idle run at tt stop at 8.4 us. The
-   design takes the channel on release, which sees no voltage at lock (5.6 nA of draw at tt, 85 C).
-   It leans on the kit's gate-current model, which first silicon must check with a slow ramp at ff,
-   -20 C.
-
-Rail dips with fast edges
-   With 1 us edges, a 10 us dip to 0 V stopped ngspice at 312 us at tt and slow_cold. ready floats
-   on its NMOS gate at 0 V, falling only from 0.48 to 0.29 V in 10 us, so on the return the kick
-   comes on late, near a 0.8 V rail, and hard, as the rail climbs at 1.2 V/us. A 100 us dip
-   recovered in 21 us. The dip bench moves the rail at the specification's fastest ramp,
-   0.12 V/us, and a faster return from 0 V is not characterised.
-
-Slow mismatch samples (open)
-   In the 200-sample untrimmed run samples 24, 84, 90, 96, 126 and 163 ran past signoff's 30-minute
-   limit, against about a minute for a typical sample, and in the idle bench's 40 samples a few
-   take 4 to 16 minutes. Sample 126 reaches 2 us in 1.5 minutes but 6 us only after about 10, with
-   some 110 output points between, as ngspice rejects step after step while the comparator's
-   output sits on its plateau and the kick comes on at 4.5 us. Its first 9 us take 302 s, 300 s
-   with method=trap (a diagnosis only), and 5 s with ready's NMOS gate swapped back for the 4 / 4 um
-   cap_cmim, with nearly the same waveforms. Loads of ready without gate tunnelling, each put into a
-   copy of a run folder, none taken yet:
-
-   ================================================  ==========================================
-   ready's load                                      result
-   ================================================  ==========================================
-   PMOS 0.15 / 10 um to vss, gate on release         never lets go at -20 C (ss and ff)
-   cap 4 / 4 um, then a 1 / 1 um NMOS on tap_side    12 of 12 start-ups lock, sample 126's first
-   behind one 0.3 / 0.13 um switch on kick_gate      9 us in 8.6 s, draw at fast_hot, 85 C
-                                                     8.70 nA (+0.53 nA)
-   the same with two mirror units                    releases later, at a 0.95 V rail
-   the same with 13 / 13 um from ready to release    locks, the kick comes on at a 0.59 V rail
-   0.5 / 1 um mirror with that cap                   ready swings 0.4 to 0.5 V past the rails
-   that, switch below the mirror                     idle run at fast_hot past 7 minutes
-   that, with an 8 / 8 um coupling cap               stops at 4.99 ms at ss, -20 C
-   mirror and switch returned to release             stops at 6.80 ms at ff, -20 C
-   the same with two stacked switches                stops at 6.80 ms at ff, -20 C
-   1 / 1 um NMOS from ready to release, gate on      12 of 12 lock, but idle sample 12 runs
-   tap_side, no switch                               past 18 minutes
-   that with a 13 / 13 um cap to vss                 idle sample 12 still slow
-   cap 4 / 4 um, 1 / 1 um NMOS on tap_side behind    12 of 12 start-ups lock, sample 126's first
-   two stacked 0.3 / 0.13 um switches on kick_gate   9 us in 15.6 s (302 s now), idle sample 12's
-                                                     first 20 us in 25.8 s, 6 idle samples lock,
-                                                     draw at fast_hot, 85 C 8.31 nA (+0.14 nA)
-   ================================================  ==========================================
-
-   The last row looked best. Its sink takes half of the tap side's current while vref leads
-   va_tap, and the gain load passes three times the sense current once xrail conducts, so xrail's
-   leakage cannot lift ready but xrail conducting can, and on the 10 ms ramp at ff, -20 C the kick
-   lets go near a 0.9 V rail. It adds 0.14 nA of draw at fast_hot, and at ss, -20 C on the 10 ms
-   ramp the kick comes on near a 0.86 V rail after weak attempts, against 0.69 V now. It moves the
-   slow samples rather than ending them: in the idle bench's 40 samples at tt (``signoff sim
-   signoff/vitane.toml idle --corner tt --samples 40 -j 6`` on a patched copy) sample 18 runs in
-   118 s against 791 s in the CI run, but sample 19 takes 912 s against 86 s and sample 16 runs
-   past 30 minutes against 86 s, while the crossings' idle runs and the drift at slow_cold
-   (26.95 ppm/C) pass and the 39 vref values that finished lie within 6 uV of the design's. What
-   crawls is the kick's plateau itself, where the comparator's output and ready sit between the
-   rails, so a fix has to shorten it. The design keeps the NMOS gate, and all 40 idle mismatch
-   samples at tt lock, with a sigma of 4.59 mV.
 
 Gate tunnelling
    NMOS gate leakage is about 1 nA/um2 at tt and 1.2 V and about 8 nA/um2 at fast_hot. A 0.15/20 um
@@ -249,6 +140,114 @@ Wire loads in the idle bench
    cut's six estimated wire loads (15 to 40 fF) on the core's nets, on top of the extracted core's
    own wiring, after ip/vitane.spice and the loop bench had dropped them. They are gone.
 
+First kick and its release, replaced
+   The first start-up pulled vg down through two 4 / 0.13 um NMOS, about 1 mA, against the
+   op-amp's output stage. vref followed the rail while it was on (1.15 V for 8.9 us at fast_hot),
+   the op-amp wound up, and the kick needed a soft release over tens of microseconds. On that
+   plateau ready, the trigger's input, was held only by xready_cap's gate tunnelling. ngspice
+   stopped at the kick's edges (8 of 40 idle mismatch samples, the 10 ms ramp at slow_cold and at
+   fast_hot, -20 C, dips with 1 us edges) or crawled (six of 200 untrimmed samples past
+   signoff's 30 minutes). release coupled through xready_cap onto the floating ready and threw it
+   to 1.96 V on a 1.32 V rail at ff_wcs, and on a rail sagging to 0.82 V the block cycled every
+   6.7 ms as ready crept. Weaker kicks (2 uA, W/L near 1), a follower on va, and eighteen loads
+   of ready were tried over two revisions. None ended both the stops and the crawl, because each
+   one moved the plateau rather than removing it. The fix was to stop fighting the op-amp, in the
+   entries below.
+
+Kick against the op-amp, redesigned
+   The 1 mA kick on vg held vg at 2 mV against the op-amp's output stage, so vref followed the
+   rail while it was on, the op-amp wound up, and the kick needed a soft release whose plateau
+   made ngspice crawl or stop. The kick is now a current into va. With the diodes off, va - vb is
+   that current times R2A, tens of mV against a sub-mV offset, so the op-amp lowers vg itself and
+   is never held against its own output. Near lock the current moves vref up by about 15 mV, and
+   the release is a step of that size, with no wound-up stage and no slow release.
+
+A plain pull-down on vg
+   The first cut of the new kick also pulled vg down through 0.15 / 16 um, 1.1 to 2.0 uA, while
+   the kick was on. At tt, 10 us ramp, the release removed 1.8 uA that the op-amp had been
+   sourcing, vg rose 60 mV and vref fell to 0.511 V before it settled. The pull-down now runs from
+   vg into vref through a 1 / 4 um NMOS with its gate on vg, so it pulls only while vg sits a
+   threshold above vref and has faded before lock.
+
+A pull-down that faded too early
+   With that detector at 0.15 / 0.13 um, whose halo raises its threshold to about 0.45 V, the
+   pull-down faded with vref near 0.2 V at tt, and vg then moved only as fast as the op-amp's tail,
+   a copy of the small core current, could slew it: vref stayed near 0.2 V for 15 us. The
+   detector is 1 / 4 um, which has no halo and conducts down to vg - vref of about 0.3 V.
+
+Injection too small for the op-amp's pair
+   At 0.15 / 80 um the current into va was 50 nA at ss, -20 C, which put about 20 mV across the
+   op-amp's inputs. The pair then carried only a third of its tail to one side, and vg slewed at
+   0.004 V/us with vref near 0.18 V for 20 us. At 0.15 / 24 um (170 nA at ss, -20 C) the pair is
+   fully steered. The larger current costs a larger step at release, about 15 mV on vref.
+
+Trigger edge stopped ngspice
+   With the trigger's NMOS feedback at 0.3 / 0.13 um and bare inner nodes, 14.5 uA crossed the
+   trigger as ready rose, and ngspice stopped with 'timestep too small' at 18.2 us at tt and at
+   39 us at slow_cold, at the edge. The feedback device is 0.15 / 16 um, which limits that current
+   to about 1 uA, and kick_gate carries 35 fF of NMOS gate. Both stops ended.
+
+Current-mode comparator leaked at ff, 85 C
+   A comparator that drove ready from rail to rail with NMOS and PMOS mirrors of its two sides was
+   tried. At fast_hot, 85 C, a 1 / 1 um NMOS with its gate at vss and 1.3 V on its drain carries
+   12 nA, so the idle copies of the mirror carried 12 to 14 nA, ready sat 5 mV below the rail only
+   because the pull-up was larger, and the start-up drew 38 nA. The comparator is back to the
+   first cut's, whose output detect sits at vss at lock, so its output unit has no drain voltage,
+   and the gain stage's pull-down is a single 1 / 0.13 um halo device (about 1.7 nA off at ff,
+   85 C) against a load that copies three times the sense current.
+
+Kick chain thrown above the rail
+   With the current into va made by four 0.15 / 6 um segments whose gates were all on release,
+   the segments' inner nodes floated once release rose, and the channel charge threw them to
+   1.77 V on a 1.08 V rail at slow_cold, -20 C, 0.69 V above it. A single switch now sits at the
+   rail, and the segments' gates are on vss_startup, so their channels join every inner node to
+   va whatever the switch does.
+
+Stacked halo pairs with floating middles
+   The release inverter's two stacked 0.3 / 0.13 um NMOS and a stacked feedback in the trigger
+   left their middle nodes floating once both were off, and the falling kick_gate coupled them to
+   -0.22 V. Each is one device now, which costs about 0.4 nA of leakage at ff, 85 C.
+
+zero_mid below vss
+   After the kick vg falls quickly as the op-amp settles, and with both devices on zero_mid off,
+   their gates coupled it to -0.063 V at slow_cold. It carries 10 fF of NMOS gate now.
+
+Release with vref below va_tap at slow_cold, 85 C
+   Once xzero had faded, with vref near 0.24 V, the comparator alone held the kick, but the sense
+   copy's 0.43 nA went mostly into the 100 fF tail capacitor as vg fell, the pair received 0.2 nA,
+   and xout's 0.25 nA of leakage pulled detect low. The start-up let go at vref - va_tap = -46 mV
+   (startup bench, slow_cold, 85 C, 10 us ramp), and the core locked only because the op-amp was
+   already near lock. The tail capacitor is gone, and a kick hold, a 0.15 / 16 um NMOS from ready
+   into vref with its gate on vg behind a switch on kick_gate, holds ready low until vg comes
+   within about 0.2 V of vref. The release then comes at vref - va_tap = +70 mV. A 1 / 4 um hold
+   pulled vref down to 0.12 V through ready while ready sat below vref, so the hold is narrow.
+
+Release edge stopped ngspice at tt, -20 C
+   On the 10 us ramp at tt, -20 C, ngspice stopped with 'timestep too small' at 21.9 us, at the
+   release, while a copy of the same deck that saved other nodes went through. ready, the
+   trigger's input, had only a few fF inside the trigger's feedback. It carries 35 fF of PMOS gate
+   to vdd_startup now, and the bench's own deck runs through.
+
+Nodes above a collapsing rail in a dip
+   With 1 us edges, a 10 us dip to 0 V recovers at every locked corner (dip bench, 12.2 us at tt,
+   19.9 us at slow_cold, 10.8 us at fast_hot, from the rail's return through 1.08 V), with no
+   simulator stop. Its excursion figure read 1.83 to 1.87 V. Broken down node by node at
+   slow_cold, two causes were couplings: the segmented kick chain's inner node went to -1.87 V on
+   the rail's return, and schmitt_p, whose capacitance went to vdd_startup, to -0.75 V as the rail
+   fell. Both are fixed (one kick device, schmitt_p's capacitance to vss). The rest is the rail
+   falling faster than the nodes can follow. When the rail reaches 0 V in 1 us the sense chain
+   sits 0.46 to 0.52 V above it, ready 0.43 V, detect 0.38 V, and the core's own nets 0.14 V
+   (vref, with its 2 pF) to 0.27 V (vb), each held by a drain junction to its well. No circuit
+   change removes that part, so the dip bench's excursion stays above 0.1 V for dips to 0 V with
+   1 us edges. The row on the start-up bench, a power-up, holds it to 0.1 V.
+
+ready held by leakage and tunnelling, ended
+   ready's pull-up passed through xrail, a PMOS that conducted only once the rail cleared va, so
+   while the kick was on and the comparator said "released" nothing drove ready, and xready_cap's
+   gate tunnelling held it. Both are gone. ready's pull-up is a copy of the core current straight
+   from the rail, its pull-downs are the gain stage and the zero-current detector, and none of its
+   states depends on leakage. No capacitor couples a switching node onto ready.
+
 Benches
 -------
 
@@ -256,6 +255,23 @@ Operating point of the small-signal benches
    Without a starting guess the noise bench's operating point ran for over 16 minutes in gmin
    stepping. benches/nodeset.spice guides Newton to the locked state, and every small-signal bench
    still checks that vref lies in its window before it measures.
+
+Fixed guesses gone stale
+   The guesses were fixed values, and vg at vdd - 0.7 V missed slow_cold's lock by 55 mV. With the
+   three-unit op-amp the slow_cold noise bench spent over 5 minutes in gmin stepping, and the fixed
+   start-up guesses alone left Newton failing at ff_wcs and fast_hot after the mirror resize, with
+   14 minutes of gmin stepping. ngspice's transient operating point (optran) reaches the lock, but
+   gives the transient's last point rather than a converged solution (psrr_1k at fast_low 40.57 or
+   40.05 dB by step, against 40.67 dB from Newton), and a tran followed by op keeps nothing of the
+   transient. benches/nodeset.spice now powers the circuit up on a 10 us ramp for 100 us, sets
+   every guess from the last point with alterparam and reloads with reset, so each bench's own
+   analysis starts Newton at its corner's lock. The loop bench wires the blocks under the fixture's
+   names so that the same file serves it. The power-up takes 60 to 90 s of each small-signal run.
+
+Power-up of the guesses stopped
+   With a 0.5 us step the guesses' power-up stopped with 'timestep too small' on a Q2 unit 3.7 to
+   6.8 us into the ramp (tt, ss_bcs, slow_cold). It runs with gear and a 50 ns step, as the idle
+   bench does. The cause in the circuit was not found, so this stays open.
 
 Noise input source
    ngspice aborted the noise analysis with 'too many iterations' when the input source had no ac
@@ -366,7 +382,7 @@ Op-amp changes not taken
    hung on the vg guess within 10 mV at slow_cold and ss_bcs. A 1:1 mirror with that tail gave 352
    at ff_wcs with the same trouble. These attempts changed several things at once.
 
-noise_10k at ff_wcs (open)
+noise_10k over its limit at ff_wcs
    410.4 nV/rtHz at the ff_wcs crossing against 400, 14.9 % of the power flicker (``python3
    scripts/noise_breakdown.py --config signoff/vitane_crossings.toml --corner ff_wcs``, extracted
    core). The op-amp gives 46 % of the power and the mirror with its degeneration 28 %, and R1 is
@@ -401,7 +417,16 @@ noise_10k at ff_wcs (open)
    ======================  ======  =========  =======  =======  ======
 
    The white and igig columns together are a device's channel noise (Op-amp, PSP gate noise). The
-   fix is open: the op-amp current and pair where they buy most.
+   op-amp's loads and pair gave 45 % of the power, so the fix went there first. Each change alone,
+   at ff_wcs: a third tail unit with 24 / 8 um loads at the same density, 390.1; with the pair at
+   60 / 8 um as well, 377.4; a fourth unit instead (32 / 8 um loads), 366.6. The op-amp takes the
+   three-unit tail, 24 / 8 um loads and the 60 / 8 um pair, and the mirror change below, which the
+   supply rejection needed, brings ff_wcs to 368.3 nV/rtHz (noise bench, extracted core). Its
+   largest sources are then R1 148.8, M2's degeneration 132.9, the loads 121.9 and 117.2, M2 106.2
+   and each pair device 104.1. M2's degeneration rose from 125.1, because gm Rs grew with the wider
+   unit. The fourth tail unit, about 11 nV/rtHz more at ff_wcs for 1.5 uA, is not taken, since the
+   four-unit tail of the first revision left the start-up cycling at fast_hot and the new start-up
+   has not been run with it.
 
 First cut, supply rejection
    At the ff_wcs crossing psrr_1k was 39.7 dB (schematic). xzero carried 6.7 mV/V of the 10.4 mV/V,
@@ -409,14 +434,32 @@ First cut, supply rejection
    was made 0.15 / 0.13 um (Start-up, Zero-current detector on at lock). With it ff_wcs gives
    49.2 dB and fast_hot 49.6 dB with xzero's gate held at DC.
 
-Supply rejection at fast_low (open)
+Supply rejection at fast_low
    psrr_1k at fast_low (ff, 1.08 V, 85 C, bcs) is 40.67 dB, 0.67 dB above its limit, with 9.26 mV/V
    at vref (``python3 scripts/psrr_breakdown.py --config signoff/vitane_crossings.toml --corner
    fast_low``, extracted core). xzero plays no part (7.6 uV/V). The mirror rows give 14.3 mV/V at
    46 degrees, from the drain-voltage gap of M3 against M1 and M2, and the op-amp's rail 10.1 mV/V
    at -95 degrees, the loop's error at 1 kHz, which cancels the mirror's quadrature part. M4's row gives 1.5 mV/V and
-   the trim pin 0.27 mV/V. The fix is open: a mirror unit that buys at least 3 dB there and loses
-   nothing elsewhere.
+   the trim pin 0.27 mV/V. M3 sat 0.114 V above saturation (gds 82.6 nS) against 0.209 V for M1 and
+   M2 (44.7 nS), and a cascode needs 0.32 V where M3 has 0.337 V. Mirror units tried, one change
+   each, at fast_low and fast_hot: 16 / 8 um over 192 um of rppd gave 45.06 and 46.70 dB, 12 / 8 um
+   43.66 and 48.13 dB, 16 / 8 um over 224 um 43.93 and 48.34 dB, 16 / 8 um over 280 um 40.79 dB at
+   fast_low. The wide unit lowers the saturation voltage, which M3 needs, but also lowers VSG, so vg
+   rises and xzero passes more of the rail at fast_hot. The 280 um degeneration held vg where it was
+   and bought nothing. The units are 16 / 8 um over 224 um (about 117 kohm, 175 mV), which leaves
+   M3 0.128 V above saturation at fast_low, and vg sits 42 mV higher at lock.
+
+Loop margin with the wider mirror
+   The doubled gate capacitance on vg and the wider pair left 59.2 degrees at fast_low. A 13 pF
+   Miller capacitor gave 66.0 degrees but took the loop gain at 1 kHz from 47.6 to 46.0 dB. A
+   90 kohm nulling resistor (rppd 0.5 / 173 um) in place of 64 kohm gave 76.2 degrees with the gain
+   kept, and is taken.
+
+Supply rejection high at slow_cold
+   After the mirror change psrr_1k at slow_cold and ss_bcs rose from 48.3 and 50.1 to about 61.6
+   and 72.5 dB. This was not broken down. A partial cancellation between the mirror's drain-voltage
+   gap and the op-amp's rail is the likely cause, so those figures can fall as fast as they rose,
+   and the margin is judged at the corners that were broken down.
 
 Sink-bias filter below ten times
    The filter's corner, on the kit's rppd and cap_cmim alone, is 32 kHz at tt and 26 to 40 kHz over
