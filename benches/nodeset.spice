@@ -23,12 +23,16 @@
 .param lock_startup_schmitt_p=0.26 lock_startup_schmitt_n=0 lock_startup_tail={vdd-0.4} lock_startup_tap_side=0.1
 .param lock_startup_zero_mid=0.41 lock_startup_gain_load_1={vdd} lock_startup_gain_load_2={vdd} lock_startup_gain_load_3={vdd}
 .param lock_startup_hold_1=0 lock_startup_hold_2=0 lock_startup_kick_hold=0 lock_startup_pull_mid=0
+.param lock_startup_sense_1={vdd} lock_startup_sense_2={vdd} lock_startup_sense_3={vdd} lock_startup_sense_4={vdd}
+.param lock_startup_sense_5={vdd} lock_startup_sense_6={vdd} lock_startup_sense_7={vdd}
 .nodeset v(xdut.xstartup.ready)={lock_startup_ready} v(xdut.xstartup.kick_gate)={lock_startup_kick_gate} v(xdut.xstartup.release)={lock_startup_release}
 .nodeset v(xdut.xstartup.detect)={lock_startup_detect} v(xdut.xstartup.schmitt_p)={lock_startup_schmitt_p} v(xdut.xstartup.schmitt_n)={lock_startup_schmitt_n}
 .nodeset v(xdut.xstartup.tail)={lock_startup_tail} v(xdut.xstartup.tap_side)={lock_startup_tap_side} v(xdut.xstartup.zero_mid)={lock_startup_zero_mid}
 .nodeset v(xdut.xstartup.gain_load_1)={lock_startup_gain_load_1} v(xdut.xstartup.gain_load_2)={lock_startup_gain_load_2} v(xdut.xstartup.gain_load_3)={lock_startup_gain_load_3}
 .nodeset v(xdut.xstartup.hold_1)={lock_startup_hold_1} v(xdut.xstartup.hold_2)={lock_startup_hold_2} v(xdut.xstartup.kick_hold)={lock_startup_kick_hold}
 .nodeset v(xdut.xstartup.pull_mid)={lock_startup_pull_mid}
+.nodeset v(xdut.xstartup.sense_1)={lock_startup_sense_1} v(xdut.xstartup.sense_2)={lock_startup_sense_2} v(xdut.xstartup.sense_3)={lock_startup_sense_3} v(xdut.xstartup.sense_4)={lock_startup_sense_4}
+.nodeset v(xdut.xstartup.sense_5)={lock_startup_sense_5} v(xdut.xstartup.sense_6)={lock_startup_sense_6} v(xdut.xstartup.sense_7)={lock_startup_sense_7}
 
 .control
 * power up
@@ -99,6 +103,20 @@ let guess = v(xdut.xstartup.kick_hold)[last]
 alterparam lock_startup_kick_hold = $&guess
 let guess = v(xdut.xstartup.pull_mid)[last]
 alterparam lock_startup_pull_mid = $&guess
+let guess = v(xdut.xstartup.sense_1)[last]
+alterparam lock_startup_sense_1 = $&guess
+let guess = v(xdut.xstartup.sense_2)[last]
+alterparam lock_startup_sense_2 = $&guess
+let guess = v(xdut.xstartup.sense_3)[last]
+alterparam lock_startup_sense_3 = $&guess
+let guess = v(xdut.xstartup.sense_4)[last]
+alterparam lock_startup_sense_4 = $&guess
+let guess = v(xdut.xstartup.sense_5)[last]
+alterparam lock_startup_sense_5 = $&guess
+let guess = v(xdut.xstartup.sense_6)[last]
+alterparam lock_startup_sense_6 = $&guess
+let guess = v(xdut.xstartup.sense_7)[last]
+alterparam lock_startup_sense_7 = $&guess
 
 * reload with the guesses
 reset

@@ -8,7 +8,7 @@
 .csparam stop_time={ramp_us * 1e-6 + 400e-6}
 * Hold the step to 50 ns on a short ramp and 1 us on a long one, so that the kick's edges are resolved.
 .csparam max_step={ramp_us < 100 ? 50e-9 : 1e-6}
-.csparam half_rail={vdd / 2}
+.csparam ramp_us={ramp_us} vdd_final={vdd}
 vsupply supply 0 pwl(0 0 {ramp_us * 1e-6} {vdd})
 vsupply_startup supply_startup 0 pwl(0 0 {ramp_us * 1e-6} {vdd})
 rsupply supply vdd 10
@@ -45,7 +45,16 @@ echo "vref_peak_v = $&vref_peak"
 echo "idd_peak_ua = $&idd_peak"
 
 * the comparator's input from the last release on, against its re-arm threshold
-meas tran release_at when v(xdut.xstartup.kick_gate)=$&half_rail fall=last
+* Judge the kick against half the start-up's own rail, since a kick can come and go while the rail
+* is still under half of its final value. With no release at all the start-up never kicked, and the
+* floor is taken from the source's 1.08 V crossing, where settling is counted from.
+let kick_level = v(xdut.xstartup.kick_gate) - v(vdd_startup) / 2
+let release_at = -1
+meas tran release_at when kick_level=0 fall=last
+if release_at < 0
+  let release_at = ramp_us * 1e-6 * 1.08 / vdd_final
+  echo "the start-up never kicked, so the floor counts from $&release_at s"
+end
 let comparator_input = v(vref) - v(xdut.va_tap)
 meas tran release_floor min comparator_input from=$&release_at to=$&stop_time
 let release_floor_mv = release_floor * 1e3
