@@ -41,7 +41,9 @@ end
 let supply_current = -(i(vsupply) + i(vsupply_startup))
 let vref_peak = vecmax(v(vref))
 let idd_peak = vecmax(supply_current) * 1e6
+let vref_final = v(vref)[length(time) - 1]
 echo "vref_peak_v = $&vref_peak"
+echo "vref_final_v = $&vref_final"
 echo "idd_peak_ua = $&idd_peak"
 
 * the comparator's input from the last release on, against its re-arm threshold
