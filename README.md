@@ -17,17 +17,22 @@ current 1.5 times into R3, so
 Every resistor is a string of short rppd units with a few percent of rsil in series, so that each
 pair has near-zero drift and all ratios match. The op-amp's tail and second stage are copies of the
 core current (through M4 and ibn), so the loop has one zero-current state. The start-up covers it and
-the false state with the diodes off. It compares vref with va_tap, a tap at 0.7 of va, so it needs no
-current reference. It releases only once the rail clears va by a PMOS threshold, and it lets vg go
-over tens of microseconds, so that the op-amp takes the loop over without a second kick.
+the false state with the diodes off. A long PMOS on vg senses the core current and is the tail of a
+comparator of vref against va_tap, a tap at 0.7 of va, so the decision needs no current reference.
+While the comparator asks for a kick, the start-up pushes a few hundred nA into va, the op-amp's
+inverting input, so that the op-amp itself lowers vg, and near zero current, where the op-amp has no
+tail, a limited pull-down from vg into vref moves vg. Nothing holds vg against the op-amp, so the
+release is a step of about 15 mV on vref and the loop takes over at once. A Schmitt trigger makes
+one release, hold units give the comparator its hysteresis, and after lock every start-up node sits
+at a rail with its pull-ups and pull-downs off.
 
 ```
  vdd ─────┬──────────┬──────────┬──────────┐            vdd_startup ── vitane_startup ── vss_startup
          M1         M2         M3 (1.5x)  M4 (1/2)      M5 sense, ratio comparator vref : va_tap,
-  vg ─────┴──────────┴──────────┴──────────┴───┬──────  hold units, Schmitt trigger, kick NMOS on vg
+  vg ─────┴──────────┴──────────┴──────────┴───┬──────  hold units, Schmitt trigger, kick into va
           │va        │vb        │vref      ibn │
          Q1  R2A    R1   R2B   R3 main        vitane_opamp (inp = vb, inn = va, out = vg)
-       (16x) tap    │     │     │             tail = 2 x ibn, second-stage sink = 1 x ibn
+       (16x) tap    │     │     │             tail = 3 x ibn, second-stage sink = 1 x ibn
           │   │    Q2     │    R3 trim segments ── vitane_trim, 5 NMOS switches ── trim4..trim0
          vss vss (128x)  vss    │
                      │         vss
@@ -36,9 +41,9 @@ over tens of microseconds, so that the op-amp takes the loop over without a seco
 
 | block | file | contents |
 |---|---|---|
-| vitane_core | ip/vitane_core.spice, typed out by ip/vitane_core.py; drawn by layout/vitane_core.py | Q1, Q2, R1, R2A with the va_tap tap, R2B, R3 and five binary trim segments, M1 to M4 as eight 8/8 um PMOS units over 192 um of rppd degeneration |
-| vitane_opamp | ip/vitane_opamp.spice | NMOS pair 40/8 um over a PMOS mirror, PMOS second stage, bias diode fed by ibn, filtered sink bias, 10 pF Miller cap with a 64 kohm nulling resistor |
-| vitane_startup | ip/vitane_startup.spice | M5 sense, ratio comparator with switched hold units, rail gate, zero-current detector, Schmitt trigger, kick |
+| vitane_core | ip/vitane_core.spice, typed out by ip/vitane_core.py; drawn by layout/vitane_core.py | Q1, Q2, R1, R2A with the va_tap tap, R2B, R3 and five binary trim segments, M1 to M4 as eight 16/8 um PMOS units over 224 um of rppd degeneration |
+| vitane_opamp | ip/vitane_opamp.spice | NMOS pair 60/8 um on three bias units over a 24/8 um PMOS mirror, PMOS second stage, bias diode fed by ibn, filtered sink bias, 10 pF Miller cap with a 90 kohm nulling resistor |
+| vitane_startup | ip/vitane_startup.spice | sense PMOS, ratio comparator with switched hold units, gain stage, zero-current detector and kick hold, Schmitt trigger, a current into va and a pull-down on vg |
 | vitane_trim | ip/vitane_trim.spice | five NMOS switches across the trim segments |
 | vitane | ip/vitane.spice | top level, wiring only |
 
@@ -81,7 +86,7 @@ its left end:
 | npn array | 14 x 14 npn13G2 at 7.0 x 7.4 um: 12 x 12 active units in a ring of 52 dummies. Q1's 16 units sit on rows and columns 1, 4, 7 and 10 of the 12, so their centroid is the array's. Emitters on Metal3 rows, anodes on Metal4. |
 | rppd array | 26 rows of 0.5 x 1 um units at 0.8 x 2.2 um: 35 column pairs, each a string that runs up one column and down the next, spread over the array in proportion to each resistor's units (R1, R2A, R2B, R3 and the five trim segments), two dummy columns at each end and a dummy row above and below |
 | rsil sections | the rsil part of each resistor, cut into equal segments under 55 um |
-| PMOS mirror | m1 m2 m3 m3 m4 m3 m2 m1 between two dummies in one well, with the 192 um degeneration resistors in rows below, dummies at both ends |
+| PMOS mirror | m1 m2 m3 m3 m4 m3 m2 m1 between two dummies in one well, with the 224 um degeneration resistors in rows below, dummies at both ends |
 
 Dummies are tied: npn dummies have base, collector and emitter on vss, rppd dummies are joined to
 vss, PMOS dummies to vdd. Each npn13G2's pSD ring carries a row of contacts on both sides into its
