@@ -28,7 +28,7 @@ into R3, so
 
     vdd ─────┬──────────┬──────────┬──────────┐          vdd_startup ── vitane_startup ── vss_startup
             M1         M2         M3 (1.5x)  M4 (1/2)    sense on vg, ratio comparator vref : va_tap,
-     vg ─────┴──────────┴──────────┴──────────┴───┬────  hold units, Schmitt trigger, kick on vg
+     vg ─────┴──────────┴──────────┴──────────┴───┬────  hold units, Schmitt trigger, kick into va
              │va        │vb        │vref      ibn │
             Q1  R2A    R1   R2B   R3 main        vitane_opamp (inp = vb, inn = va, out = vg)
           (16x) tap    │     │     │
@@ -40,8 +40,9 @@ into R3, so
 Every resistor is a string of short rppd units with a few percent of rsil, so that ratios and
 drift match. The op-amp's tail and second stage copy the core current, so the loop has one
 zero-current state, which the start-up covers. The start-up needs no current reference: it compares
-vref with va_tap, a tap at 0.7 of va, and lets vg go over tens of microseconds so that the op-amp
-takes the loop over without a second kick.
+vref with va_tap, a tap at 0.7 of va. While it asks for a kick it pushes a few hundred nA into va,
+so that the op-amp itself lowers vg, and near zero current a limited pull-down moves vg. Nothing
+holds vg against the op-amp, so when the kick ends the loop simply takes over.
 
 Pins
 ====
@@ -69,7 +70,7 @@ Supply                     1.08 to 1.32 V
 Temperature                -20 to 85 C
 Load on vref               2 pF, no DC load            the ADC reference buffer's input
 Supply ramp at power-up    10 us to 10 ms              both ends are characterised
-Rail dips after lock       down to 0 V, 0.12 V/us      faster returns from 0 V are not characterised
+Rail dips after lock       down to 0 V                 see Rail dips for the edges characterised
 Trim code                  00000 to 11111              10000 is untrimmed
 =========================  ==========================  ==============================================
 
@@ -78,40 +79,33 @@ Trim code                  00000 to 11111              10000 is untrimmed
 Start-up
 ========
 
-At power-up the kick holds vg low until the comparator sees the diodes conduct, so vref follows
-the rail for a few microseconds and the supply current peaks. The kick then lets go of vg over
-tens of microseconds. Settling counts from the source reaching 1.08 V until vref stays within 1 %
-of its final value. These figures come from the startup bench in the clean-clone CI run named in
-the README (extracted core).
+At power-up the start-up holds its kick until the comparator sees vref clear va_tap by about
+45 mV, then lets go in one step. While the kick is on, the op-amp drives vg itself, so vref
+overshoots its final value for a few microseconds as the op-amp comes out of its limit, and then
+settles. Settling counts from the source reaching 1.08 V until vref stays within 1 % of its final
+value. The table below comes from the startup bench of the CI run that the README names
+(extracted core, other blocks as schematics).
 
-=====================  ==================  ===============  ==================  ==================
-Corner, temperature    10 us ramp: settle  peak vref        peak supply         10 ms ramp: settle
-=====================  ==================  ===============  ==================  ==================
-tt, -20 C              14.3 us             0.943 V          52.0 uA             0 us
-tt, 85 C               21.8 us             0.917 V          56.0 uA             0 us
-slow_cold, -20 C       17.9 us             0.829 V          33.4 uA             0 us
-slow_cold, 85 C        31.3 us             0.816 V          37.5 uA             0 us
-fast_hot, -20 C        10.6 us             1.064 V          77.6 uA             0 us
-fast_hot, 85 C         15.9 us             1.027 V          80.7 uA             0 us
-=====================  ==================  ===============  ==================  ==================
+.. include:: datasheet_startup.rst
 
-So the peak vref during start-up is 1.064 V and the peak supply current 80.7 uA, both on the
-10 us ramp at fast_hot. Size anything on vref that must not see more than the rail for that
-time. On every 10 ms ramp the core locks before the rail reaches 1.08 V. Over 40 mismatch seeds of
-the 10 ms ramp at slow_cold, -20 C, all runs lock before 1.08 V, with peak vref 0.691 to 0.709 V
-(``make startup-seeds``, records/startup_seeds.csv).
+Size anything on vref that must not see the peak for that time. On every 10 ms ramp the core locks
+before the rail reaches 1.08 V, so the settling time there is 0 us.
 
-After lock the start-up draws 4.6 to 8.2 nA and exchanges at most 2.04 nA with the core's nets
-at 85 C over the corners. Its zero-current detector sits at least 0.32 V below its threshold.
+After lock every start-up node sits at a rail and the start-up's supply current is its sense
+copy and leakage. The results table gives its draw and the current it exchanges with the core's
+four nets at 85 C. The startup bench also prints the largest excursion of any start-up node
+beyond the start-up's rails, which the project holds to 0.1 V (startup_excursion).
 
 Rail dips
 ---------
 
-A dip of the rail after lock re-arms the kick. In ``make dips`` (records/dips.csv, extracted
-core) both rails fall to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot,
-falling and returning at 0.12 V/us. All 18 runs recover. vref is back within 1 % at most 19.6 us
-after the rail returns through 1.08 V (0 to 0.8 us after a dip to 0.9 V), and it settles within
-1 uV of its value before the dip.
+A dip of the rail after lock re-arms the kick, and vref recovers. With 1 us edges a 10 us dip to
+0 V recovers in 12.2 us (tt), 19.9 us (slow_cold) and 10.8 us (fast_hot) from the rail's return
+through 1.08 V, with no simulator stop (dip bench, ``signoff sim records/vitane_records.toml dip
+--at dip_v=0 --at dip_us=10``, extracted core, one run at each corner). During such a dip the rail
+falls faster than the start-up's nodes and vref's 2 pF can follow, so their drain junctions hold
+them up to about 0.5 V above the collapsing rail for about a microsecond. The full set of dips,
+``make dips``, was not run on this revision.
 
 Trim
 ====
@@ -211,7 +205,7 @@ Area
 ============================  ===================  ==========================================
 Block                         Area                 Source
 ============================  ===================  ==========================================
-vitane_core, drawn            56,483 um2           457.8 by 123.4 um, layout/vitane_core.py
+vitane_core, drawn            60,432 um2           489.8 by 123.4 um, layout/vitane_core.py
 vitane_opamp, estimate        about 20,000 um2     10 pF and 5 pF cap_cmim (10,100 um2), gates
                                                    and rppd about 3,300 um2, times 1.5
 vitane_startup, estimate      about 1,200 um2      devices about 400 um2, times 3
@@ -225,7 +219,7 @@ at the right, all above a channel of Metal3 tracks:
 
 .. figure:: vitane_core_layout.png
 
-   vitane_core as drawn by ``make layout`` (layout/vitane_core.py), 457.8 by 123.4 um.
+   vitane_core as drawn by ``make layout`` (layout/vitane_core.py), 489.8 by 123.4 um.
 
 Rows still open
 ===============

@@ -65,8 +65,8 @@ nothing to judge.
 
 The core is drawn by layout/vitane_core.py with gdstk: the 144 npn13G2 as a 12 by 12 array with Q1's
 16 in common centroid and a ring of dummies, the resistor units interleaved in one array with dummies
-at both ends, and the PMOS mirror units in common centroid between dummies. It measures 457.8 by
-123.4 um (56,483 um2). The op-amp, start-up and trim switches are not drawn yet and are simulated as
+at both ends, and the PMOS mirror units in common centroid between dummies. It measures 489.8 by
+123.4 um (60,432 um2). The op-amp, start-up and trim switches are not drawn yet and are simulated as
 schematics.
 
 ![Vitane core layout](doc/vitane_core_layout.png)
