@@ -14,9 +14,9 @@ vprobe vg opamp_out dc 0 ac 1
 iprobe vss vg dc 0 ac 0
 .ends vitane_loop_open
 
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply supply 0 dc {supply_dc} pwl(0 0 10u {vdd})
 rsupply supply vdd 10
-vsupply_startup supply_startup 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply_startup supply_startup 0 dc {supply_dc} pwl(0 0 10u {vdd})
 rsupply_startup supply_startup vdd_startup 10
 vground_startup vss_startup 0 0
 

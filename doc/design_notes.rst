@@ -268,6 +268,16 @@ Fixed guesses gone stale
    analysis starts Newton at its corner's lock. The loop bench wires the blocks under the fixture's
    names so that the same file serves it. The power-up takes 60 to 90 s of each small-signal run.
 
+Power-up of the guesses started at the full rail
+   The supplies of the small-signal benches carry dc {vdd} beside their ramp, and a source's dc
+   value sets a transient's first operating point. So the guesses' power-up began with the same
+   operating point at the full rail that it was meant to avoid, on fixed guesses, and at fast_low
+   with the new start-up it spent over 20 minutes in gmin stepping (noise, psrr and drift benches).
+   With uic in its place the slow_cold power-up ended unlocked at 100 us (vref 0.22 V), so uic was
+   not taken. The benches' supplies now take dc {supply_dc}, 0 V for the power-up, and every guess
+   starts at 0 V. After the power-up alterparam sets supply_dc to vdd and the guesses to the
+   power-up's last point before the reset.
+
 Power-up of the guesses stopped
    With a 0.5 us step the guesses' power-up stopped with 'timestep too small' on a Q2 unit 3.7 to
    6.8 us into the ramp (tt, ss_bcs, slow_cold). It runs with gear and a 50 ns step, as the idle

@@ -4,8 +4,8 @@
 .include benches/fixture.spice
 .include benches/nodeset.spice
 
-vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
-vsupply_startup supply_startup 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply supply 0 dc {supply_dc} ac 1 pwl(0 0 10u {vdd})
+vsupply_startup supply_startup 0 dc {supply_dc} pwl(0 0 10u {vdd})
 rsupply supply vdd 10
 
 .control

@@ -5,8 +5,8 @@
 .include benches/nodeset.spice
 
 * both rails carry the ripple, as they are tied at integration
-vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
-vsupply_startup supply_startup 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vsupply supply 0 dc {supply_dc} ac 1 pwl(0 0 10u {vdd})
+vsupply_startup supply_startup 0 dc {supply_dc} ac 1 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
 
 .control
