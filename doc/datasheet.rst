@@ -99,10 +99,12 @@ beyond the start-up's rails, which the project holds to 0.1 V (startup_excursion
 Rail dips
 ---------
 
-A dip of the rail after lock re-arms the kick, and vref recovers. With 1 us edges a 10 us dip to
-0 V recovers in 12.2 us (tt), 19.9 us (slow_cold) and 10.8 us (fast_hot) from the rail's return
-through 1.08 V, with no simulator stop (dip bench, ``signoff sim records/vitane_records.toml dip
---at dip_v=0 --at dip_us=10``, extracted core, one run at each corner). During such a dip the rail
+A dip of the rail after lock re-arms the kick, and vref recovers. On an earlier cut of this
+start-up, with 1 us edges, a 10 us dip to 0 V recovered in 12.2 us (tt), 19.9 us (slow_cold) and
+10.8 us (fast_hot) from the rail's return through 1.08 V, with no simulator stop (dip bench,
+``signoff sim records/vitane_records.toml dip --at dip_v=0 --at dip_us=10``, extracted core, one
+run at each corner). The cut that followed changed the kick's current device and moved one
+capacitor, and the dips were not run again. During such a dip the rail
 falls faster than the start-up's nodes and vref's 2 pF can follow, so their drain junctions hold
 them up to about 0.5 V above the collapsing rail for about a microsecond. The full set of dips,
 ``make dips``, was not run on this revision.

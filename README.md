@@ -137,16 +137,14 @@ the npn collectors are checked by this script alone, and on this layout their fa
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make check`) on a fresh clone of
-this revision's circuit with an empty HOME, on 2026-12-26. The core is simulated as its extracted
-layout (Magic's netlist, capacitance only, written by layout/extracted.py) and the op-amp, start-up
-and trim switches as schematics, so the view of every row is "extracted core", except
-model_agreement and noise_0p1_10hz, which come from the Python model's command bench against the
-same circuit. signoff/vitane.toml and signoff/vitane_core.toml ended SIGNOFF PASS, with both
-circuit faults of signoff/vitane.toml caught. signoff/vitane_crossings.toml ended SIGNOFF OPEN,
-with its one failing row, noise_10k at ff_wcs, listed in signoff/pending. The locked corners are
-tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
-passives). The datasheet, doc/datasheet.rst, gives the full tables and plots.
+Every figure in the tables below comes from one run of `.ci/run` (that is, `make check`) on a fresh
+clone of this revision with an empty HOME, and the tables are written from that run's values by
+`make tables`. The core is simulated as its extracted layout (Magic's netlist, capacitance only,
+written by layout/extracted.py) and the op-amp, start-up and trim switches as schematics, so the
+view of every row is "extracted core", except model_agreement and noise_0p1_10hz, which come from
+the Python model's command bench against the same circuit. The locked corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The
+datasheet, doc/datasheet.rst, gives the full tables.
 
 <!-- begin results: vitane -->
 | row | limit | tt | slow_cold | fast_hot | status |
@@ -168,20 +166,13 @@ passives). The datasheet, doc/datasheet.rst, gives the full tables and plots.
 | noise_0p1_10hz (stretch) | 150 uVpp or less | 191 uVpp | 182 uVpp | 205 uVpp | not met (model), op-amp and M2 flicker |
 <!-- end results: vitane -->
 
-The whole CI run took 33.3 minutes on 8 cores, with the three configurations side by side. The
-model bench and the two circuit faults added about 6 minutes to the 27.0 minutes of the run before
-them, whose figures were the same. A second clean-clone run, of the commit that only added the
-design notes' last entries, took 30.1 minutes and gave the same values and verdicts. The longest single runs are the idle bench's slow mismatch
-samples and the 10 ms start-ups (design notes, Start-up, Slow mismatch samples).
-
-The zero-current detector sits 0.61 V (tt), 0.58 V (slow_cold) and 0.32 V (fast_hot) below its
-threshold at lock, from the idle bench.
+CI_TIME_PLACEHOLDER
 
 ### Start-up
 
-During start-up the kick holds vg low until the comparator sees the diodes conduct, so vref follows
-the rail for a few microseconds and the supply current peaks. The kick then lets go of vg over tens
-of microseconds. From the startup bench in the same run:
+During start-up the kick pushes a few hundred nA into va and the op-amp lowers vg itself, so vref
+overshoots for a few microseconds as the op-amp comes out of its limit and then settles. The
+release is a step of about 15 mV on vref. From the startup bench in the same run:
 
 <!-- begin results: vitane startup -->
 | corner, temperature | 10 us ramp: settling (us) | peak vref (V) | peak supply current (uA) | 10 ms ramp: peak vref (V) | peak supply current (uA) |
@@ -194,10 +185,10 @@ of microseconds. From the startup bench in the same run:
 | fast_hot, 85 C | 15.9 | 1.027 | 80.7 | 0.599 | 18.5 |
 <!-- end results: vitane startup -->
 
-So the peak vref during start-up is 1.064 V (fast_hot, -20 C) and the peak supply current
-80.7 uA (fast_hot, 85 C), both on the 10 us ramp. On every 10 ms ramp the core locks before the
-rail reaches 1.08 V, so the settling time there is 0 us. After a rail dip vref recovers as in the
-recorded runs below.
+On every 10 ms ramp the core locks before the rail reaches 1.08 V, so the settling time there is
+0 us. The startup bench also prints startup_excursion, the largest excursion of any start-up node
+or of the four core nets it touches beyond the start-up's rails, which the project holds to 0.1 V
+at every corner and crossing.
 
 ### Crossings
 
@@ -219,26 +210,23 @@ fast_low (ff, 1.08 V, 85 C, bcs passives), with the specification's limits.
 <!-- end results: vitane_crossings -->
 
 These come from `signoff run signoff/vitane_crossings.toml` in the same CI run, with the same
-view. The zero-current detector sits 0.32 V (ff_wcs), 0.58 V (ss_bcs) and 0.56 V (fast_low) below
-its threshold. The 10 ms ramp is judged at the locked corners only, because each of its runs takes
-minutes.
+view. The 10 ms ramp is judged at the locked corners only, because each of its runs takes minutes.
 
 ### Recorded runs
 
 These are make targets, too long for CI. Their tables are in records/, each with the command and
-the view in its header.
+the view in its header. Most were not run on this revision of the start-up, op-amp and mirror, and
+signoff/pending lists each of them.
 
-| target | what | result |
+| target | what | result on this revision |
 |---|---|---|
-| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | monotonic at all three corners, mean step 2.98, 2.97 and 2.96 mV (least 2.58, largest 3.10), +47.6, +47.6 and +47.3 mV at 00000 and -44.7 mV at 11111 from 10000 |
-| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | 194 samples finish, mean 0.6004 V, sigma 4.76 mV, from 0.5895 to 0.6140 V; samples 24, 84, 90, 96, 126 and 163 run past signoff's 30-minute limit and are recorded as failures |
-| `make startup-seeds` | the 10 ms start-up at slow_cold, -20 C, nominal and 40 mismatch seeds | all 41 runs finish and lock before the rail reaches 1.08 V (settling 0 us), peak vref 0.691 to 0.709 V, peak supply current 20.3 to 21.6 uA |
-| `make dips` | after lock, both rails dip to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot, falling and returning at 0.12 V/us | all 18 runs finish, vref is back within 1 % at most 19.6 us after the rail returns through 1.08 V (0 to 0.8 us after a dip to 0.9 V), and its final value is within 1 uV of its value before the dip |
-
-What fails: six of the 200 untrimmed samples do not finish in 30 minutes (design notes, Start-up,
-Slow mismatch samples). With 1 us edges in place of the specified ramp rate, the 10 us dip to 0 V stopped ngspice
-at tt and slow_cold as the kick came on late and hard (design notes, Start-up). A return from 0 V
-faster than 0.12 V/us is not characterised.
+| `make startup-codes` | the 10 ms start-up at codes 00000 and 11111 at slow_cold and fast_hot, -20 and 85 C | RECORD_CODES_PLACEHOLDER |
+| `make comparator` | the comparator's release and re-arm thresholds over 40 mismatch samples at slow_cold and at ff, -20 C | RECORD_COMPARATOR_PLACEHOLDER |
+| `make sags` | the rail falls to 0.95, 0.90 and 0.82 V after lock and stays 20 ms, at slow_cold and ff, -20 C | not run in full; five of six runs, made while designing, give at most one kick with the trigger's input at a rail, and ff, -20 C at 0.90 V did not finish |
+| `make dips` | after lock, both rails dip to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot, with 1 us edges | not run in full; on an earlier cut of this start-up, the 10 us dip to 0 V recovered in 12.2, 19.9 and 10.8 us at tt, slow_cold and fast_hot |
+| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | not run; records/mismatch_200.csv is from the earlier start-up (194 of 200 finished, sigma 4.76 mV) |
+| `make startup-seeds` | the 10 ms start-up at slow_cold, -20 C, nominal and 40 mismatch seeds | not run; records/startup_seeds.csv is from the earlier start-up |
+| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | not run; the records/trim_*.csv files are from the earlier op-amp and mirror |
 
 ### Model
 
