@@ -228,6 +228,23 @@ Release edge stopped ngspice at tt, -20 C
    trigger's input, had only a few fF inside the trigger's feedback. It carries 35 fF of PMOS gate
    to vdd_startup now, and the bench's own deck runs through.
 
+Stop at the release on a low rail (open)
+   On the 10 ms ramp at slow_cold, -20 C, code 00000, ngspice stops with 'timestep too small' at
+   7.533 ms with the rail at 0.81 V, naming a Q2 unit of the extracted core (records/startup_codes.csv).
+   Nothing in the core moves there. 0.81 V is below the rail that the loop holds, so vg sits at
+   0.15 V, 0.34 V below vref, vref - va_tap creeps through the release threshold (43 mV), and the
+   stop comes as kick_gate begins to fall at 0.3 V/us. The node that turns at the stop is kick_hold,
+   the middle of the kick hold's stack. With vg that far below vref xkick_hold is off, and as its
+   switch opens kick_hold floats with only the two devices' junctions and overlaps on it. A copy
+   that saved every node stopped at the same point, a copy with 10 fF on kick_hold went through,
+   and one with 10 fF on pull_mid instead went through while the falling kick_gate threw the bare
+   kick_hold from 0.45 to 0.16 V. The fix, about 10 fF of NMOS gate (1 / 1 um) from kick_hold to
+   vss_startup, locks that run (release_floor 43.2 mV, excursion 0.042 V) and the other seven
+   code runs, the 10 us ramps at tt and slow_cold and the idle bench at fast_hot, 85 C (9.81 nA of
+   draw). It makes the 10 ms run at fast_hot, -20 C, code 00000 take about 12 minutes against 7,
+   for a reason not found, and it has not been through the crossings, the dips or a whole CI run,
+   so it is not in the design yet.
+
 Nodes above a collapsing rail in a dip
    With 1 us edges, a 10 us dip to 0 V recovers at every locked corner (dip bench, 12.2 us at tt,
    19.9 us at slow_cold, 10.8 us at fast_hot, from the rail's return through 1.08 V), with no
@@ -274,7 +291,8 @@ Power-up of the guesses started at the full rail
    operating point at the full rail that it was meant to avoid, on fixed guesses, and at fast_low
    with the new start-up it spent over 20 minutes in gmin stepping (noise, psrr and drift benches).
    With uic in its place the slow_cold power-up ended unlocked at 100 us (vref 0.22 V), so uic was
-   not taken. The benches' supplies now take dc {supply_dc}, 0 V for the power-up, and every guess
+   not taken, and why that start did not lock was not found. The benches' supplies now take dc
+   {supply_dc}, 0 V for the power-up, and every guess
    starts at 0 V. After the power-up alterparam sets supply_dc to vdd and the guesses to the
    power-up's last point before the reset.
 
