@@ -245,6 +245,13 @@ Stop at the release on a low rail (open)
    for a reason not found, and it has not been through the crossings, the dips or a whole CI run,
    so it is not in the design yet.
 
+Stops at the re-arm in the comparator bench (open)
+   In the comparator bench at slow_cold, -20 C, 7 of the first 17 mismatch samples stop with
+   'timestep too small' at 176 to 292 us, as the sweep takes vref - va_tap through the re-arm
+   threshold and the kick comes back on (records/comparator_slow_cold.csv). ngspice names the same
+   Q2 unit as in the stop at code 00000, so the floating kick_hold is the first suspect, but the
+   fix above was not run on this bench.
+
 Nodes above a collapsing rail in a dip
    With 1 us edges, a 10 us dip to 0 V recovers at every locked corner (dip bench, 12.2 us at tt,
    19.9 us at slow_cold, 10.8 us at fast_hot, from the rail's return through 1.08 V), with no
