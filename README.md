@@ -220,8 +220,8 @@ signoff/pending lists each of them.
 
 | target | what | result on this revision |
 |---|---|---|
-| `make startup-codes` | the 10 ms start-up at codes 00000 and 11111 at slow_cold and fast_hot, -20 and 85 C | RECORD_CODES_PLACEHOLDER |
-| `make comparator` | the comparator's release and re-arm thresholds over 40 mismatch samples at slow_cold and at ff, -20 C | RECORD_COMPARATOR_PLACEHOLDER |
+| `make startup-codes` | the 10 ms start-up at codes 00000 and 11111 at slow_cold and fast_hot, -20 and 85 C | 3 of 8 runs give figures and lock, release floors 41.6 to 43.6 mV; at slow_cold, -20 C, code 00000 ngspice stops at 7.53 ms (design notes, Start-up, Stop at the release on a low rail); the four 85 C runs finished but hold no release figure, since they were made before the bench's release measure was mended |
+| `make comparator` | the comparator's release and re-arm thresholds over 40 mismatch samples at slow_cold and at ff, -20 C | 19 of 40 samples at slow_cold, -20 C before the run was stopped for time: 10 give re-arm at 5.69 +- 4.74 mV and release at 49.49 +- 4.94 mV, 7 stop as the kick re-arms; ff, -20 C not run |
 | `make sags` | the rail falls to 0.95, 0.90 and 0.82 V after lock and stays 20 ms, at slow_cold and ff, -20 C | not run in full; five of six runs, made while designing, give at most one kick with the trigger's input at a rail, and ff, -20 C at 0.90 V did not finish |
 | `make dips` | after lock, both rails dip to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot, with 1 us edges | not run in full; on an earlier cut of this start-up, the 10 us dip to 0 V recovered in 12.2, 19.9 and 10.8 us at tt, slow_cold and fast_hot |
 | `make mismatch-200` | vref before trim over 200 mismatch samples at tt | not run; records/mismatch_200.csv is from the earlier start-up (194 of 200 finished, sigma 4.76 mV) |
