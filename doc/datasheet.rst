@@ -226,14 +226,26 @@ at the right, all above a channel of Metal3 tracks:
 Rows still open
 ===============
 
-================================  =======================  ================================================
-Row                               Best figure              Status
-================================  =======================  ================================================
-noise_10k at ff_wcs               410 nV/rtHz (400)        out of reach after three recorded attempts
-noise_0p1_10hz (stretch)          182 to 205 uVpp (150)    not met, op-amp and M2 flicker
-mismatch-200 record               194 of 200 finish        six samples run past signoff's 30-minute limit
-================================  =======================  ================================================
+Every binding row of the specification is judged in the CI run that the README names. What is
+still open is the set of recorded runs, most of which were not made on this revision of the
+start-up, op-amp and mirror, and one simulator stop at a trim extreme.
 
-signoff/pending lists each with its reason. The design notes give the attempts.
+=========================  ==============================================================
+Item                       Status
+=========================  ==============================================================
+10 ms start-up at the      3 of 8 runs give figures and lock. At slow_cold, -20 C, code
+trim extremes              00000, ngspice stops at 7.53 ms as kick_hold floats. A fix is
+                           found in trial runs and not yet in the design.
+comparator thresholds      19 of 40 samples at slow_cold, -20 C: re-arm 5.69 +- 4.74 mV,
+                           release 49.49 +- 4.94 mV over the 10 that finished, 7 stop as
+                           the kick re-arms. ff, -20 C not run.
+rail sags and dips         not run in full on this revision
+200 untrimmed samples,     not run on this revision
+40-seed 10 ms start-up,
+trim sweep
+plots                      not regenerated on this revision
+=========================  ==============================================================
+
+signoff/pending lists each with its reason, and the design notes give the causes found.
 
 .. include:: datasheet_plots.rst
