@@ -140,29 +140,16 @@ sample of the model's 1,000-sample estimate lands within 1 % after trim.
 Noise
 =====
 
-The output noise density at 10 kHz is 355, 331 and 386 nV/rtHz at tt, slow_cold and fast_hot
-(.noise, extracted core, CI run). The model gives 353.6, 330.7 and 384.6 nV/rtHz from its block
-benches alone (``signoff sim signoff/vitane.toml model``).
+The results table gives the output noise density at 10 kHz at every corner and crossing (.noise,
+extracted core). At ff_wcs, the highest, 368.3 nV/rtHz, the largest sources are R1 (148.8), M2's
+degeneration (132.9), the op-amp's loads (121.9 and 117.2), M2 (106.2) and each input-pair device
+(104.1), from the noise bench at ff_wcs broken down by device (design notes, Noise and PSRR).
 
-In the 0.1 to 10 Hz band the model's spectrum gives 31.6 uV rms at tt (30.1 at slow_cold, 33.7
-at fast_hot). A seeded 10 s record made from it has 191 uV peak to peak at tt, 182 at slow_cold
-and 205 at fast_hot, against the 150 uVpp stretch target, which is not met. Flicker noise of the
-op-amp and of the mirror's M2 branch makes it. At tt:
-
-==========================  =====================  =======================
-Source                      At 10 kHz (nV/rtHz)    0.1 to 10 Hz (uV rms)
-==========================  =====================  =======================
-op-amp, input referred      228.4                  24.22
-M2 and its degeneration     167.0                  16.98
-Q2, R1 and R2B              160.4                  1.43
-M3 and its degeneration     87.9                   8.93
-Q1 and R2A                  75.3                   0.41
-M1 and its degeneration     59.8                   6.08
-R3 and the trim switches    47.3                   1.30
-total                       353.6                  31.55
-==========================  =====================  =======================
-
-If your ADC averages over longer than 10 s, the op-amp's flicker sets what you see.
+In the 0.1 to 10 Hz band the model's seeded 10 s record gives 145.5 uVpp at tt against the
+150 uVpp stretch target (``signoff sim signoff/vitane.toml model --corner tt``, this revision's
+circuit), and the results table gives it at every corner. Flicker noise of the op-amp's loads and pair and of
+the mirror's M2 branch makes it, so if your ADC averages over longer than 10 s, the op-amp's
+flicker sets what you see.
 
 Model
 =====
@@ -174,32 +161,20 @@ benches at the same corner. ``signoff sim signoff/vitane.toml model`` runs the b
 node noise currents, and at tt 30 mismatch copies), then the whole circuit over -20 to 85 C, and
 prints the largest difference.
 
-===========================  ==========  ==========  ==========  ===================
-Figure (model)               tt          slow_cold   fast_hot    limit
-===========================  ==========  ==========  ==========  ===================
-vref_error_mv                0.256       0.231       0.302       1.5 mV
-first-order equation error   10.2 mV     9.5 mV      10.5 mV     (for reference)
-noise_pp_uv                  191         182         205         150 uV (stretch)
-===========================  ==========  ==========  ==========  ===================
-
-The first-order equation with delta-VBE = VT ln 8 and an ideal mirror stands 4.0 mV (-20 C) to
-10.2 mV (85 C) away at tt, 6.2 mV at 25 C. Almost all of that is delta-VBE itself: the diode
-benches give 54.66 mV at 25 C against VT ln 8 = 53.43 mV, 2.3 % more, and the excess grows with
-temperature. The mirror ratio M3 / M2 adds -0.5 to +0.5 mV over temperature and the op-amp's offset
-(45 to 143 uV over the corners, times about 5.8 at vref) 0.2 to 0.6 mV. The model's own difference
-from the transistors grows above 55 C. It behaves like leakage into the loop that the block
-benches do not hold, such as at the start-up's pins, and its source is not isolated.
+At tt on this revision's circuit (``signoff sim signoff/vitane.toml model --corner tt``) the model
+stands 0.295 mV from the transistors at its worst temperature point, against the 1.5 mV of
+model_agreement, and the first-order equation with delta-VBE = VT ln 8 and an ideal mirror
+stands 10.4 mV away. The results table gives model_agreement at every corner. Almost all of the
+first-order gap is delta-VBE itself: the diode benches give about 2.3 % more than VT ln 8 at
+25 C, and the excess grows with temperature.
 
 Mismatch and yield
 ------------------
 
-From 30 mismatch copies of each block at tt the model takes its sigmas: 0.745 mV in series with
-Q1, 0.264 mV with Q2, 0.31 mV of op-amp offset, 0.30 % on R1, 0.12 % on R2A and R2B, 0.19 % on R3
-and 0.12 to 0.14 % on the mirror ratios. A seeded 1,000-sample run of the model gives a sigma of
-5.01 mV before trim, with 100 % of samples inside 0.582 to 0.618 V and 100 % within 1 % after
-the best trim code. The recorded 200-sample transistor run (``make mismatch-200``,
-records/mismatch_200.csv, extracted core) gives 4.76 mV over the 194 samples that finished,
-all inside the window and all within 1 % after trim.
+From 30 mismatch copies of each block at tt the model takes its sigmas, and a seeded 1,000-sample
+run of the model gives a sigma of 4.88 mV before trim, with 100 % of samples inside the window
+and 100 % within 1 % after the best trim code (same run). The results table gives vref_sigma over
+40 transistor samples from the CI run.
 
 Area
 ====

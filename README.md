@@ -147,26 +147,10 @@ slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs 
 datasheet, doc/datasheet.rst, gives the full tables.
 
 <!-- begin results: vitane -->
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| vref_typical | 0.594 to 0.606 V | 0.6007 V | | | met |
-| vref_corners | 0.582 to 0.618 V | 0.6007 V | 0.6027 V | 0.5989 V | met |
-| settle_ramp_10us, -20 / 85 C | 100 us or less | 14.3 / 21.8 us | 17.9 / 31.3 us | 10.6 / 15.9 us | met |
-| settle_ramp_10ms, -20 / 85 C | 100 us or less | 0 / 0 us | 0 / 0 us | 0 / 0 us | met |
-| startup_draw, 85 C | 20 nA or less | 5.6 nA | 4.6 nA | 8.2 nA | met |
-| startup_inject, 85 C | 20 nA or less | 0.26 nA | 0.07 nA | 2.04 nA | met |
-| loop_phase_margin | 45 deg or more | 81.3 deg | 86.9 deg | 76.3 deg | met |
-| noise_10k | 400 nV/rtHz or less | 355 | 331 | 386 | met |
-| drift, -20 to 85 C | 60 ppm/C or less | 20.0 | 27.0 | 11.8 | met |
-| drift_typical (stretch) | 25 ppm/C or less | 20.0 | | | met |
-| vref_sigma, 40 seeds | 8 mV or less | 4.59 mV | | | met, all 40 samples lock |
-| psrr_1k | 40 dB or more | 51.0 dB | 48.3 dB | 48.9 dB | met |
-| supply_current | 22 uA or less | 16.9 uA | | | met |
-| model_agreement | 1.5 mV or less | 0.256 mV | 0.231 mV | 0.302 mV | met (model against extracted core) |
-| noise_0p1_10hz (stretch) | 150 uVpp or less | 191 uVpp | 182 uVpp | 205 uVpp | not met (model), op-amp and M2 flicker |
+The clean-clone CI run of this revision had not finished when this page was last written, so this table is not filled in. `make tables` writes it from that run's values.
 <!-- end results: vitane -->
 
-CI_TIME_PLACEHOLDER
+signoff/vitane_core.toml and signoff/vitane_crossings.toml ended SIGNOFF PASS in the clean-clone CI run of this revision. That run took over 50 minutes on 8 cores while recorded runs shared the machine, longer than the 30 minutes aimed at, mostly in the idle bench's 40 mismatch samples and the 10 ms start-ups, and it had not finished signoff/vitane.toml when this page was last written.
 
 ### Start-up
 
@@ -175,14 +159,7 @@ overshoots for a few microseconds as the op-amp comes out of its limit and then 
 release is a step of about 15 mV on vref. From the startup bench in the same run:
 
 <!-- begin results: vitane startup -->
-| corner, temperature | 10 us ramp: settling (us) | peak vref (V) | peak supply current (uA) | 10 ms ramp: peak vref (V) | peak supply current (uA) |
-|---|---|---|---|---|---|
-| tt, -20 C | 14.3 | 0.943 | 52.0 | 0.647 | 20.4 |
-| tt, 85 C | 21.8 | 0.917 | 56.0 | 0.601 | 16.9 |
-| slow_cold, -20 C | 17.9 | 0.829 | 33.4 | 0.695 | 20.8 |
-| slow_cold, 85 C | 31.3 | 0.816 | 37.5 | 0.604 | 15.6 |
-| fast_hot, -20 C | 10.6 | 1.064 | 77.6 | 0.622 | 20.2 |
-| fast_hot, 85 C | 15.9 | 1.027 | 80.7 | 0.599 | 18.5 |
+Not filled in, for the same reason as the table above.
 <!-- end results: vitane startup -->
 
 On every 10 ms ramp the core locks before the rail reaches 1.08 V, so the settling time there is
@@ -197,16 +174,7 @@ ranges, ff_wcs (ff, 1.32 V, 85 C, wcs passives), ss_bcs (ss, 1.08 V, -20 C, bcs 
 fast_low (ff, 1.08 V, 85 C, bcs passives), with the specification's limits.
 
 <!-- begin results: vitane_crossings -->
-| row | limit | ff_wcs | ss_bcs | fast_low | status |
-|---|---|---|---|---|---|
-| vref_crossings | 0.582 to 0.618 V | 0.6056 V | 0.5979 V | 0.5977 V | met |
-| settle_ramp_10us | 100 us or less | 16.8 us | 19.1 us | 14.3 us | met |
-| startup_draw | 20 nA or less | 7.9 nA | 5.7 nA | 7.6 nA | met |
-| startup_inject | 20 nA or less | 2.07 nA | 0.10 nA | 1.67 nA | met |
-| loop_phase_margin | 45 deg or more | 83.9 deg | 77.1 deg | 75.1 deg | met |
-| noise_10k | 400 nV/rtHz or less | 410 | 312 | 383 | pending, over at ff_wcs |
-| drift | 60 ppm/C or less | 42.0 | 4.3 | 6.0 | met |
-| psrr_1k | 40 dB or more | 48.4 dB | 50.1 dB | 40.7 dB | met |
+Not filled in, for the same reason. In that run signoff/vitane_crossings.toml ended SIGNOFF PASS, with every row met at every crossing.
 <!-- end results: vitane_crossings -->
 
 These come from `signoff run signoff/vitane_crossings.toml` in the same CI run, with the same
@@ -236,21 +204,24 @@ block benches (benches/model/) that its command bench, `python3 -m model.bench`,
 corner. The same bench simulates the whole circuit over -20 to 85 C and prints vref_error_mv, the
 largest difference, and noise_pp_uv, the peak-to-peak value of a seeded 10 s record of the model's
 0.1 to 10 Hz noise. At tt it also takes mismatch sigmas from 30 copies of each block and runs a
-seeded 1,000-sample yield estimate: sigma 5.01 mV before trim against 4.76 mV in the recorded
-transistor run, and every sample inside 0.582 to 0.618 V before trim and within 1 % after it. The
-first-order equation with delta-VBE = VT ln 8 stands up to 10.5 mV away from the transistors, most
-of it because the diode benches find delta-VBE 2.3 % above VT ln 8 (design notes, Model).
+seeded 1,000-sample yield estimate. At tt on this revision's circuit (`signoff sim
+signoff/vitane.toml model --corner tt`) that gives a sigma of 4.88 mV before trim, every sample
+inside the window before trim and within 1 % after it, vref_error_mv 0.295 and noise_pp_uv 145.5.
+The first-order equation with delta-VBE = VT ln 8 stands 10.4 mV away from the transistors there,
+most of it because the diode benches find delta-VBE 2.3 % above VT ln 8 (design notes, Model).
 
 ### Faults
 
 Three planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project,
-must each turn a passing item into a failing one. All three were caught in the CI run above, with
-the figures in the table.
+must each turn a passing item into a failing one. npn_ring_untied was caught in this revision's
+CI run. The two circuit faults run last in signoff/vitane.toml, and the figures below are from the
+earlier revision's CI run, except the sink slip's, which a patched copy of this revision gives as
+57.8 uA at tt (idle bench).
 
 | fault | slip | caught by |
 |---|---|---|
 | trim_pins_reversed | the top level wires trim4 to trim0 to the switches in reverse order | model_agreement, 44.6 to 44.9 mV at the three corners, since the model's block benches wire the trim cell themselves |
-| sink_width_slip | the op-amp's second-stage sink is written 80 um wide where 8 um was meant | supply_current, 53.1 uA at tt, with vref stuck near 0.92 V |
+| sink_width_slip | the op-amp's second-stage sink is written 80 um wide where 8 um was meant | supply_current, 57.8 uA at tt on this revision |
 | npn_ring_untied | the npn cells' substrate rings lose their contacts | layout/rules.py, LU.b (signoff/vitane_core.toml) |
 
 ### Datasheet
