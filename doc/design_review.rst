@@ -270,8 +270,9 @@ start-up, which steers the op-amp with a current into va instead of holding vg a
        11111, ff, -20 C, 10 us ramp, the dip after release leaves 34.9 mV, 4.3 sigma from re-arming.
      - moderate
      - The comments give the comparator bench's thresholds. The release step is now about 15 mV,
-       so vref - va_tap stays 40 mV or more above re-arming after release (release_floor_mv from
-       the startup bench).
+       so after release vref - va_tap stays at 41.6 mV or more in the trim-extreme runs, 7.6 sigma
+       above the re-arm threshold of the 10 comparator samples that finished (5.69 +- 4.74 mV).
+       The 40-sample records are not complete (signoff/pending).
      - records/comparator_slow_cold.csv and records/comparator_fast_hot.csv (``make comparator``,
        benches/comparator.sp, 40 samples each at -20 C), and release_floor_mv in
        records/startup_codes.csv
