@@ -119,5 +119,11 @@ xcap_ready vdd_startup ready vdd_startup vdd_startup sg13_lv_pmos w=2u l=2u
 xcap_schmitt_p vss_startup schmitt_p vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xcap_schmitt_n vss_startup schmitt_n vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 xcap_zero_mid vss_startup zero_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+* About 10 fF of NMOS gate on kick_hold, which floats between two off devices once the switch opens
+* on a rail too low for the loop, where vg sits far below vref. With only the two devices' junctions
+* and overlaps on it, ngspice stopped with 'timestep too small' as kick_gate began to fall, at
+* slow_cold, -20 C, code 00000 on the 10 ms ramp, and in a copy that went on, the falling kick_gate
+* threw it from 0.45 to 0.16 V through the switch.
+xcap_kick_hold vss_startup kick_hold vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 
 .ends vitane_startup
