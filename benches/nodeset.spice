@@ -4,8 +4,7 @@
 * with the corner and with every resize: vg locks at vdd - 0.755 V at slow_cold against vdd - 0.64 V
 * at fast_low, and a guess 55 mV off sent the operating point into gmin stepping, which landed in
 * the kick-on state or took 15 minutes. So the control block below powers the circuit up on a 10 us
-* ramp, takes the guesses from the end of that transient, and reloads the
-* circuit with them, so that the bench's own analysis starts Newton at the lock. The bench ramps its
+* ramp, takes the guesses from the end of that transient, and reloads the circuit with them, so that the bench's own analysis starts Newton at the lock. The bench ramps its
 * supplies with pwl(0 0 10u {vdd}) for this, and names the blocks as the fixture does (xdut).
 
 * supplies and guesses at 0 V for the power-up's first operating point, then at vdd and at the
@@ -44,13 +43,15 @@
 .control
 * power up
 echo "locked state: power-up transient, 10 us ramp"
-* Hold the step to 50 ns with gear, as the idle bench does. At 0.5 us the ramp stopped with
+* Hold the step to 50 ns with gear, as the start-up bench does. At 0.5 us the ramp stopped with
 * 'timestep too small' on a Q2 unit at 3.7 to 6.8 us at tt and ss_bcs.
+* End at 60 us, which is 24 us past the slowest lock (slow_cold, -20 C), because every point here
+* costs about 23 ms of CPU and each sign-off run starts with this transient.
 option method=gear
-tran 0.2u 100u 0 50n
+tran 0.2u 60u 0 50n
 let last = length(time) - 1
 let stop = time[last]
-if stop < 99.9e-6
+if stop < 59.9e-6
   echo "error: the power-up transient stopped at $&stop s"
   quit 1
 end

@@ -3,9 +3,11 @@
 .include benches/fixture.spice
 .options method=gear reltol=1e-4
 
-* rail ramp of ramp_us to vdd, then 400 us at vdd
+* rail ramp of ramp_us to vdd, then 200 us at vdd on a short ramp and 400 us on a long one
+* The short ramp's run ends 200 us after it, twice the settle row's limit, because at its 50 ns step
+* each further 100 us costs about 50 s of CPU in every sign-off run.
 .param ramp_us=10
-.csparam stop_time={ramp_us * 1e-6 + 400e-6}
+.csparam stop_time={ramp_us * 1e-6 + (ramp_us < 100 ? 200e-6 : 400e-6)}
 * Hold the step to 50 ns on a short ramp and 1 us on a long one, so that the kick's edges are resolved.
 .csparam max_step={ramp_us < 100 ? 50e-9 : 1e-6}
 .csparam ramp_us={ramp_us} vdd_final={vdd}

@@ -5,8 +5,8 @@
 .include {root}/benches/fixture.spice
 .include {root}/benches/nodeset.spice
 
-vsupply supply 0 dc {{vdd}}
-vsupply_startup supply_startup 0 dc {{vdd}}
+vsupply supply 0 dc {{supply_dc}} pwl(0 0 10u {{vdd}})
+vsupply_startup supply_startup 0 dc {{supply_dc}} pwl(0 0 10u {{vdd}})
 rsupply supply vdd 10
 
 .control
