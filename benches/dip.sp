@@ -1,6 +1,7 @@
 * Vitane rail-dip bench
 .include ip/vitane.spice
 .include benches/fixture.spice
+.include benches/guesses.spice
 .options method=gear reltol=1e-4
 
 * lock after a 10 us ramp, then dip both rails to dip_v for dip_us from 300 us

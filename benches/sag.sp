@@ -1,6 +1,7 @@
 * Vitane rail-sag bench
 .include ip/vitane.spice
 .include benches/fixture.spice
+.include benches/guesses.spice
 .options method=gear reltol=1e-4
 
 * lock after a 100 us ramp, then let both rails sag to sag_v over 300 us from 300 us and stay 20 ms

@@ -1,6 +1,7 @@
 * Vitane start-up bench
 .include ip/vitane.spice
 .include benches/fixture.spice
+.include benches/guesses.spice
 .options method=gear reltol=1e-4
 
 * rail ramp of ramp_us to vdd, then 200 us at vdd on a short ramp and 400 us on a long one
