@@ -4,16 +4,16 @@
 .include benches/guesses.spice
 .options method=gear reltol=1e-4
 
-* lock after a 10 us ramp, then dip both rails to dip_v for dip_us from 300 us
+* lock after a 10 us ramp, then dip both rails to dip_v for dip_us from 100 us, and run 200 us past the return
 * Each edge takes edge_us, 1 us by default, ten times the specification's fastest ramp, so that
 * a dip to 0 V returns as hard as the rail can.
-* The dip's start is fixed at 300 us, where measure/dip.py looks for it.
+* The dip's start is fixed at 100 us, 64 us past the slowest lock, where measure/dip.py looks for it.
 .param dip_v=0.5 dip_us=10 edge_us=1
-.param dip_start=300e-6
+.param dip_start=100e-6
 .param edge={edge_us * 1e-6}
 .param dip_length={dip_us}
 .param rise_start={dip_start + edge + dip_length * 1e-6}
-.csparam stop_time={dip_start + 2 * edge + dip_length * 1e-6 + 400e-6}
+.csparam stop_time={dip_start + 2 * edge + dip_length * 1e-6 + 200e-6}
 vsupply supply 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + edge} {dip_v} {rise_start} {dip_v} {rise_start + edge} {vdd})
 vsupply_startup supply_startup 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start + edge} {dip_v} {rise_start} {dip_v} {rise_start + edge} {vdd})
 rsupply supply vdd 10

@@ -228,29 +228,27 @@ Release edge stopped ngspice at tt, -20 C
    trigger's input, had only a few fF inside the trigger's feedback. It carries 35 fF of PMOS gate
    to vdd_startup now, and the bench's own deck runs through.
 
-Stop at the release on a low rail (open)
-   On the 10 ms ramp at slow_cold, -20 C, code 00000, ngspice stops with 'timestep too small' at
-   7.533 ms with the rail at 0.81 V, naming a Q2 unit of the extracted core (records/startup_codes.csv).
-   Nothing in the core moves there. 0.81 V is below the rail that the loop holds, so vg sits at
-   0.15 V, 0.34 V below vref, vref - va_tap creeps through the release threshold (43 mV), and the
-   stop comes as kick_gate begins to fall at 0.3 V/us. The node that turns at the stop is kick_hold,
-   the middle of the kick hold's stack. With vg that far below vref xkick_hold is off, and as its
-   switch opens kick_hold floats with only the two devices' junctions and overlaps on it. A copy
-   that saved every node stopped at the same point, a copy with 10 fF on kick_hold went through,
-   and one with 10 fF on pull_mid instead went through while the falling kick_gate threw the bare
-   kick_hold from 0.45 to 0.16 V. The fix, about 10 fF of NMOS gate (1 / 1 um) from kick_hold to
-   vss_startup, locks that run (release_floor 43.2 mV, excursion 0.042 V) and the other seven
-   code runs, the 10 us ramps at tt and slow_cold and the idle bench at fast_hot, 85 C (9.81 nA of
-   draw). It makes the 10 ms run at fast_hot, -20 C, code 00000 take about 12 minutes against 7,
-   for a reason not found, and it has not been through the crossings, the dips or a whole CI run,
-   so it is not in the design yet.
+Stop at the release on a low rail
+   On the 10 ms ramp at slow_cold, -20 C, code 00000, ngspice stopped with 'timestep too small' at
+   7.533 ms with the rail at 0.81 V, naming a Q2 unit of the extracted core. 0.81 V is below the
+   rail that the loop holds, so vg sat 0.34 V below vref, and the stop came as kick_gate began to
+   fall. With vg that far below vref xkick_hold is off, and as its switch opened kick_hold floated
+   with only the two devices' junctions and overlaps on it. About 10 fF of NMOS gate (1 / 1 um) from
+   kick_hold to vss_startup ends the stop (release_floor 43.2 mV, excursion 0.042 V), and the
+   other seven code runs, the 10 us ramps at tt and slow_cold and the idle bench at fast_hot, 85 C
+   (9.81 nA of draw) keep their figures.
 
-Stops at the re-arm in the comparator bench (open)
-   In the comparator bench at slow_cold, -20 C, 7 of the first 17 mismatch samples stop with
-   'timestep too small' at 176 to 292 us, as the sweep takes vref - va_tap through the re-arm
-   threshold and the kick comes back on (records/comparator_slow_cold.csv). ngspice names the same
-   Q2 unit as in the stop at code 00000, so the floating kick_hold is the first suspect, but the
-   fix above was not run on this bench.
+Stops at the kick's edges in the comparator bench (open)
+   In the comparator bench at slow_cold, -20 C, 7 of the first 17 mismatch samples stopped with
+   'timestep too small' as the sweep took vref - va_tap through the re-arm threshold, and with the
+   kick_hold capacitor in, sample 2 stopped at the power-up's release and sample 1 at the re-arm.
+   Each names the first Q1 or Q2 unit, which only means that all units carry the same current; the
+   schematic core stops there too. pull_mid floats between the pull-down's two off devices at lock,
+   as kick_hold did, and carries 10 fF of NMOS gate now, with which samples 1 to 3 go through and
+   sample 4 stops at the re-arm (183 us). The stops are not tied to one node: a 1 pS shunt on any
+   one of eleven start-up nodes (kick_hold, zero_mid, schmitt_p, schmitt_n, detect, hold_1, hold_2,
+   tap_side, tail, release, or all nodes) lets sample 4 through, and so does 10 fF on any of seven.
+   method=trap stops too. What in the kick's edges leaves Newton without a solution is not found.
 
 Nodes above a collapsing rail in a dip
    With 1 us edges, a 10 us dip to 0 V recovers at every locked corner (dip bench, 12.2 us at tt,
@@ -287,10 +285,10 @@ Fixed guesses gone stale
    14 minutes of gmin stepping. ngspice's transient operating point (optran) reaches the lock, but
    gives the transient's last point rather than a converged solution (psrr_1k at fast_low 40.57 or
    40.05 dB by step, against 40.67 dB from Newton), and a tran followed by op keeps nothing of the
-   transient. benches/nodeset.spice now powers the circuit up on a 10 us ramp for 100 us, sets
+   transient. benches/nodeset.spice now powers the circuit up on a 10 us ramp for 60 us, sets
    every guess from the last point with alterparam and reloads with reset, so each bench's own
    analysis starts Newton at its corner's lock. The loop bench wires the blocks under the fixture's
-   names so that the same file serves it. The power-up takes 60 to 90 s of each small-signal run.
+   names so that the same file serves it. The power-up takes about 50 s of each small-signal run.
 
 Power-up of the guesses started at the full rail
    The supplies of the small-signal benches carry dc {vdd} beside their ramp, and a source's dc
@@ -305,8 +303,32 @@ Power-up of the guesses started at the full rail
 
 Power-up of the guesses stopped
    With a 0.5 us step the guesses' power-up stopped with 'timestep too small' on a Q2 unit 3.7 to
-   6.8 us into the ramp (tt, ss_bcs, slow_cold). It runs with gear and a 50 ns step, as the idle
+   6.8 us into the ramp (tt, ss_bcs, slow_cold). It runs with gear and a 50 ns step, as the start-up
    bench does. The cause in the circuit was not found, so this stays open.
+
+Model sweep at the full rail
+   The model bench's whole-circuit sweep kept dc {vdd} on its supplies when the small-signal
+   benches moved to dc {supply_dc}, so its power-up began with the operating point at the full rail
+   on zero guesses. In the CI run the tt model was still in gmin stepping after 30 minutes, which
+   left model_agreement with no value and the trim_pins_reversed fault with nothing to catch. Its
+   supplies now ramp as the other benches' do, and the tt model runs in 5 minutes.
+
+Dead-rail operating point of a mismatch sample
+   In the CI run idle sample 18 at tt had not finished after 30 minutes, and sample 13 took 23.
+   A copy of sample 18 that stopped its transient at 15 us was still in the first operating point
+   after 2 minutes: at 0 V the matrix was singular on the resistors' inner nodes and gmin stepping
+   wandered. The locked-state guesses at 0 V give that point its answer, so they stand in
+   benches/guesses.spice, which the power-up of benches/nodeset.spice and the start-up, dip, sag
+   and comparator benches include. Sample 18 now runs in a minute.
+
+Sign-off time
+   A time point of the whole circuit costs about 23 ms of CPU, and the CI run spent about 500
+   CPU-minutes, where the project allows 180. 46 idle runs of 400 us at a 50 ns step were the
+   largest share. The idle and untrimmed benches now take the operating point that Newton reaches
+   from the end of the power-up, which matches the old 350 to 400 us average to the fourth digit at
+   tt and halves the run, the power-up ends at 60 us, 24 us past the slowest lock, the 10 us
+   start-up runs end 200 us after the ramp, twice the settle limit, and the dip bench starts its dip
+   at 100 us and ends 200 us after the return.
 
 Noise input source
    ngspice aborted the noise analysis with 'too many iterations' when the input source had no ac

@@ -125,5 +125,10 @@ xcap_zero_mid vss_startup zero_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1
 * slow_cold, -20 C, code 00000 on the 10 ms ramp, and in a copy that went on, the falling kick_gate
 * threw it from 0.45 to 0.16 V through the switch.
 xcap_kick_hold vss_startup kick_hold vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+* About 10 fF of NMOS gate on pull_mid, which floats between the pull-down's two off devices at
+* lock. With only their junctions on it, ngspice stopped with 'timestep too small' in the comparator
+* bench at slow_cold, -20 C, as kick_gate turned the limiter on at the re-arm (sample 1) and off at
+* the release (sample 2), and a shunt of 1 pS on every node ended the stop.
+xcap_pull_mid vss_startup pull_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 
 .ends vitane_startup

@@ -5,7 +5,7 @@ import numpy as np
 from measure.settle import settle_time
 from measure.traces import run_post, TraceError, read_columns, run_folder
 
-DIP_START_S = 300e-6
+DIP_START_S = 100e-6
 FLOOR_TOLERANCE_V = 1e-3
 BEFORE_S = 50e-6
 
