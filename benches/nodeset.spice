@@ -54,6 +54,8 @@ let guess = v(xdut.xopamp.sink_gate)[last]
 alterparam lock_sink_gate = $&guess
 let end_vref = v(vref)[last]
 let end_vg = v(xdut.vg)[last]
+let end_ready = v(xdut.xstartup.ready)[last]
+let end_kick_gate = v(xdut.xstartup.kick_gate)[last]
 echo "locked state: vref $&end_vref V, vg $&end_vg V at the end of the power-up"
 
 let guess = v(xdut.xstartup.ready)[last]

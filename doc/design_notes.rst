@@ -238,17 +238,24 @@ Stop at the release on a low rail
    other seven code runs, the 10 us ramps at tt and slow_cold and the idle bench at fast_hot, 85 C
    (9.81 nA of draw) keep their figures.
 
-Stops at the kick's edges in the comparator bench (open)
+Stops at the kick's edges
    In the comparator bench at slow_cold, -20 C, 7 of the first 17 mismatch samples stopped with
    'timestep too small' as the sweep took vref - va_tap through the re-arm threshold, and with the
    kick_hold capacitor in, sample 2 stopped at the power-up's release and sample 1 at the re-arm.
-   Each names the first Q1 or Q2 unit, which only means that all units carry the same current; the
-   schematic core stops there too. pull_mid floats between the pull-down's two off devices at lock,
-   as kick_hold did, and carries 10 fF of NMOS gate now, with which samples 1 to 3 go through and
-   sample 4 stops at the re-arm (183 us). The stops are not tied to one node: a 1 pS shunt on any
-   one of eleven start-up nodes (kick_hold, zero_mid, schmitt_p, schmitt_n, detect, hold_1, hold_2,
-   tap_side, tail, release, or all nodes) lets sample 4 through, and so does 10 fF on any of seven.
-   method=trap stops too. What in the kick's edges leaves Newton without a solution is not found.
+   The 10 ms ramp at slow_cold, -20 C stopped at the release at mismatch samples 5 and 8 (7.7 ms)
+   and at fast_hot, -20 C, code 00000 (5.7 ms). Each names the first Q1 or Q2 unit, which only
+   means that all units carry the same current, and the schematic core stops there too. A stop
+   comes and goes with a breakpoint at tstart or a 1 pS shunt on any one of eleven start-up nodes,
+   while method=trap and 100 Newton iterations a step leave it, so each is a knife edge in the
+   circuit. Nodes with almost no capacitance sat inside the positive feedback: pull_mid, between
+   the pull-down's two off devices at lock, and, inside the hysteresis loop, detect (a few fF) and
+   the hold units' middles (under 1 fF). 10 fF of NMOS gate on pull_mid alone cleared samples 1 to
+   3 and left sample 4. With 10 fF on detect and on each hold middle as well, the three 10 ms runs
+   lock (release floors 41.9 and 48.6 mV at samples 8 and 5), the re-arms of samples 4 and 6 go
+   through, and 3 of 12 comparator samples still stop at the power-up's release (35.0 to 35.4 us).
+   The kit's users report the same stop, naming the npn13G2 instance, at fast switching edges,
+   with convergence only at steps under about 30 ns. 40 fF on schmitt_n, zero_mid, kick_hold and
+   pull_mid in place of 10 fF, tried before, left 2 of 12 comparator samples stopping.
 
 Nodes above a collapsing rail in a dip
    With 1 us edges, a 10 us dip to 0 V recovers at every locked corner (dip bench, 12.2 us at tt,

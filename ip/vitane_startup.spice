@@ -130,5 +130,14 @@ xcap_kick_hold vss_startup kick_hold vss_startup vss_startup sg13_lv_nmos w=1u l
 * bench at slow_cold, -20 C, as kick_gate turned the limiter on at the re-arm (sample 1) and off at
 * the release (sample 2), and a shunt of 1 pS on every node ended the stop.
 xcap_pull_mid vss_startup pull_mid vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+* About 10 fF of NMOS gate on detect and on each hold unit's middle. They sit inside the
+* hysteresis loop, release to the hold switches to detect to ready to the trigger, where they had
+* a few fF and under 1 fF. With them the 10 ms ramp at slow_cold, -20 C went through at mismatch
+* samples 5 and 8 and at fast_hot, -20 C, code 00000, which had stopped with 'timestep too
+* small', and the comparator bench's re-arm went through at samples 4 and 6. They move the release
+* threshold from about 49 to 57 mV at slow_cold, -20 C.
+xcap_detect vss_startup detect vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_hold_1 vss_startup hold_1 vss_startup vss_startup sg13_lv_nmos w=1u l=1u
+xcap_hold_2 vss_startup hold_2 vss_startup vss_startup sg13_lv_nmos w=1u l=1u
 
 .ends vitane_startup
