@@ -238,24 +238,32 @@ Stop at the release on a low rail
    other seven code runs, the 10 us ramps at tt and slow_cold and the idle bench at fast_hot, 85 C
    (9.81 nA of draw) keep their figures.
 
-Stops at the kick's edges
+Stops at the kick's edges (open)
    In the comparator bench at slow_cold, -20 C, 7 of the first 17 mismatch samples stopped with
    'timestep too small' as the sweep took vref - va_tap through the re-arm threshold, and with the
    kick_hold capacitor in, sample 2 stopped at the power-up's release and sample 1 at the re-arm.
    The 10 ms ramp at slow_cold, -20 C stopped at the release at mismatch samples 5 and 8 (7.7 ms)
    and at fast_hot, -20 C, code 00000 (5.7 ms). Each names the first Q1 or Q2 unit, which only
-   means that all units carry the same current, and the schematic core stops there too. A stop
-   comes and goes with a breakpoint at tstart or a 1 pS shunt on any one of eleven start-up nodes,
-   while method=trap and 100 Newton iterations a step leave it, so each is a knife edge in the
-   circuit. Nodes with almost no capacitance sat inside the positive feedback: pull_mid, between
-   the pull-down's two off devices at lock, and, inside the hysteresis loop, detect (a few fF) and
-   the hold units' middles (under 1 fF). 10 fF of NMOS gate on pull_mid alone cleared samples 1 to
-   3 and left sample 4. With 10 fF on detect and on each hold middle as well, the three 10 ms runs
-   lock (release floors 41.9 and 48.6 mV at samples 8 and 5), the re-arms of samples 4 and 6 go
-   through, and 3 of 12 comparator samples still stop at the power-up's release (35.0 to 35.4 us).
-   The kit's users report the same stop, naming the npn13G2 instance, at fast switching edges,
-   with convergence only at steps under about 30 ns. 40 fF on schmitt_n, zero_mid, kick_hold and
-   pull_mid in place of 10 fF, tried before, left 2 of 12 comparator samples stopping.
+   means that all units carry the same current, and the schematic core stops there too. Most of
+   these stops come and go with a breakpoint at tstart or a 1 pS shunt on any one of eleven
+   start-up nodes, while method=trap and 100 Newton iterations a step leave them, so each is a
+   knife edge in the circuit. Nodes with almost no capacitance sat inside the positive feedback:
+   pull_mid, between the pull-down's two off devices at lock, and, inside the hysteresis loop,
+   detect (a few fF) and the hold units' middles (under 1 fF). Each now carries 10 fF of NMOS
+   gate. With them the three 10 ms runs lock (release floors 41.9 and 48.6 mV at samples 8 and 5),
+   the re-arms of samples 4 and 6 go through, and 3 of 12 comparator samples still stop at the
+   power-up's release (35.0 to 35.4 us). 40 fF on schmitt_n, zero_mid, kick_hold and pull_mid in
+   place of 10 fF left 2 of 12 comparator samples stopping.
+   The stop at slow_cold, -20 C, code 00000 on the 10 ms ramp (7.548 ms) came back with these
+   capacitors and is not a knife edge: a trigger pull-down of 0.3 / 1 um in place of 0.3 / 0.13 um
+   stops it at 7.547 ms. It comes as the trigger flips on a 0.815 V rail, with vg 0.35 V below
+   vref, so that xkick_hold and xzero, both gated by vg with their sources on vref, are off, and
+   kick_hold and zero_mid float between two off devices as the switch above kick_hold opens. A
+   1 pS path from kick_hold or from zero_mid to vss_startup lets the run through (release floor
+   46.0 mV). So the cause is the floating middles of the two-device stacks on ready, which a
+   capacitor only slows. The fix, a defined path on each of them in every state that costs no
+   current at lock, is not made in this revision. The kit's users report the same stop, naming the
+   npn13G2 instance, at fast switching edges.
 
 Nodes above a collapsing rail in a dip
    With 1 us edges, a 10 us dip to 0 V recovers at every locked corner (dip bench, 12.2 us at tt,
