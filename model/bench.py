@@ -35,6 +35,7 @@ osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
 osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
+setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
@@ -57,7 +58,7 @@ class Run:
             raise ModelError(f"a corner setting is not a number: {garbled}") from None
         if not kit.is_dir():
             raise ModelError(f"the kit is not at {kit}")
-        (self.folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(kit=kit, root=ROOT))
 
     def fields(self, **more):
         fields = {
