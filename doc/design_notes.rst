@@ -265,6 +265,16 @@ Stops at the kick's edges (open)
    current at lock, is not made in this revision. The kit's users report the same stop, naming the
    npn13G2 instance, at fast switching edges.
 
+Kick stuck on after a re-arm at ff, -20 C (open)
+   In the comparator bench at ff, -20 C, 31 of 40 mismatch samples never let the kick go after the
+   sweep re-armed it (records/comparator_fast_hot.csv). With the kick on, the locked loop settles
+   with vref - va_tap at about 35 mV (sample 10) against 127 mV before the re-arm, because the
+   current pushed into va moves the loop's balance, and that lies below the release threshold. The
+   7 samples that let go read release at 150 to 160 mV there, against 56 mV at slow_cold. At
+   power-up the overshoot takes vref - va_tap far above it, so the power-ups, sags and dips all
+   end released, but a re-arm with the loop still near lock can leave the kick on at ff, -20 C. The
+   release must sit below the loop's kick-on balance at every corner. Not fixed in this revision.
+
 Nodes above a collapsing rail in a dip
    With 1 us edges, a 10 us dip to 0 V recovers at every locked corner (dip bench, 12.2 us at tt,
    19.9 us at slow_cold, 10.8 us at fast_hot, from the rail's return through 1.08 V), with no
@@ -327,6 +337,19 @@ Model sweep at the full rail
    on zero guesses. In the CI run the tt model was still in gmin stepping after 30 minutes, which
    left model_agreement with no value and the trim_pins_reversed fault with nothing to catch. Its
    supplies now ramp as the other benches' do, and the tt model runs in 5 minutes.
+
+Guesses file not found by the model
+   Once the guesses moved to benches/guesses.spice, which benches/nodeset.spice includes by a path
+   relative to the project, every model run stopped with 'Could not find include file', because
+   the model runs ngspice in its own folder with a .spiceinit of its own. model_agreement had no
+   value in the CI run and trim_pins_reversed had nothing to catch. The model's .spiceinit puts the
+   project's root on ngspice's source path, as signoff's does.
+
+Model sweep from a distant temperature
+   With the guesses taken from the power-up at the corner's temperature, the model's whole-circuit
+   sweep still began at 25 C, so at fast_hot its first point started Newton from the 85 C lock and
+   spent over 12 minutes in gmin stepping. The sweep now starts at the temperature point nearest the
+   corner's and runs out both ways, and each corner's model takes about 2.5 minutes.
 
 Dead-rail operating point of a mismatch sample
    In the CI run idle sample 18 at tt had not finished after 30 minutes, and sample 13 took 23.

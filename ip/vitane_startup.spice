@@ -28,8 +28,10 @@ xref_3 detect vref tail vdd_startup sg13_lv_pmos w=1u l=2u
 
 * mirror load with switched hold units
 * Units of 1 / 1 um at gm/ID 31 (L 1u, tt table). Two diode units against one output unit set the
-* release, and the two hold units, on once released, set the re-arm. The comparator bench reads
-* release at vref - va_tap = 45.5 mV and re-arm at 6.0 mV at slow_cold, -20 C, without mismatch.
+* release, and the two hold units, on once released, set the re-arm. Over 40 mismatch samples the
+* comparator bench reads release at vref - va_tap = 56.1 +- 6.6 mV and re-arm at 1.4 +- 4.4 mV at
+* slow_cold, -20 C (33 finished), and release at 150 to 160 mV at ff, -20 C (7 let go).
+* The 40-seed 10 ms start-up's release floor, 30.6 mV at the least, stays 6.7 sigma above re-arm.
 * detect sits at vss at lock, so the output unit, whose off current is 12 nA at ff, 85 C, has no
 * drain voltage to leak through.
 xdiode_1 tap_side tap_side vss_startup vss_startup sg13_lv_nmos w=1u l=1u

@@ -103,7 +103,8 @@ def solve_with_mirror(ports, mirror, opamp=None):
 
 
 def transistor_vref(run):
-    run.simulate("circuit.sp")
+    start = TEMPERATURES[int(np.argmin(abs(TEMPERATURES - run.temp_c)))]
+    run.simulate("circuit.sp", sweep_start=f"{start:g}")
     hot = blocks.read_table(run.folder / "circuit_hot.txt", 5)
     cold = blocks.read_table(run.folder / "circuit_cold.txt", 5)
     table = np.vstack([cold[::-1], hot[1:]])

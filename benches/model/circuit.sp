@@ -12,12 +12,12 @@ rsupply supply vdd 10
 .control
 set wr_singlescale
 set wr_vecnames
-* Sweep out from 25 C both ways, as the drift bench does, because the first operating point
-* converges reliably only near the nodeset guess.
+* Sweep out both ways from the temperature point nearest the corner's, where the power-up took
+* its guesses. From 25 C the fast_hot guesses of 85 C sent the first point into gmin stepping.
 echo "circuit: {temperatures}"
-dc temp 25 {temp_stop} {temp_step}
+dc temp {sweep_start} {temp_stop} {temp_step}
 wrdata circuit_hot.txt v(vref) v(xdut.va) v(xdut.vb) v(xdut.vg)
-dc temp 25 {temp_start} -{temp_step}
+dc temp {sweep_start} {temp_start} -{temp_step}
 wrdata circuit_cold.txt v(vref) v(xdut.va) v(xdut.vb) v(xdut.vg)
 echo "circuit: done"
 .endc

@@ -183,18 +183,26 @@ view. The 10 ms ramp is judged at the locked corners only, because each of its r
 ### Recorded runs
 
 These are make targets, too long for CI. Their tables are in records/, each with the command and
-the view in its header. Most were not run on this revision of the start-up, op-amp and mirror, and
-signoff/pending lists each of them.
+the view (extracted core, other blocks as schematics) in its header, failures included. The runs
+below were made on the circuit and benches of commit f57b70e, which the later commits leave
+unchanged.
 
 | target | what | result on this revision |
 |---|---|---|
-| `make startup-codes` | the 10 ms start-up at codes 00000 and 11111 at slow_cold and fast_hot, -20 and 85 C | 3 of 8 runs give figures and lock, release floors 41.6 to 43.6 mV; at slow_cold, -20 C, code 00000 ngspice stops at 7.53 ms (design notes, Start-up, Stop at the release on a low rail); the four 85 C runs finished but hold no release figure, since they were made before the bench's release measure was mended |
-| `make comparator` | the comparator's release and re-arm thresholds over 40 mismatch samples at slow_cold and at ff, -20 C | 19 of 40 samples at slow_cold, -20 C before the run was stopped for time: 10 give re-arm at 5.69 +- 4.74 mV and release at 49.49 +- 4.94 mV, 7 stop as the kick re-arms; ff, -20 C not run |
-| `make sags` | the rail falls to 0.95, 0.90 and 0.82 V after lock and stays 20 ms, at slow_cold and ff, -20 C | not run in full; five of six runs, made while designing, give at most one kick with the trigger's input at a rail, and ff, -20 C at 0.90 V did not finish |
-| `make dips` | after lock, both rails dip to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot, with 1 us edges | not run in full; on an earlier cut of this start-up, the 10 us dip to 0 V recovered in 12.2, 19.9 and 10.8 us at tt, slow_cold and fast_hot |
-| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | not run; records/mismatch_200.csv is from the earlier start-up (194 of 200 finished, sigma 4.76 mV) |
-| `make startup-seeds` | the 10 ms start-up at slow_cold, -20 C, nominal and 40 mismatch seeds | not run; records/startup_seeds.csv is from the earlier start-up |
-| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | not run; the records/trim_*.csv files are from the earlier op-amp and mirror |
+| `make sags` | the rail falls to 0.95, 0.90 and 0.82 V after lock and stays 20 ms, at slow_cold and ff, -20 C | 6 of 6 runs finish with no kick and no change of state, the trigger's input at a rail |
+| `make dips` | after lock, both rails dip to 0.9, 0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot, with 1 us edges | 18 of 18 recover, in 0.2 us (0.9 V, tt) to 23.4 us (0 V for 100 us, slow_cold) from the rail's return through 1.08 V; on dips to 0 V start-up nodes stay up to 0.65 V above the collapsing rail for about a microsecond |
+| `make startup-seeds` | the 10 ms start-up at slow_cold, -20 C, nominal and 40 mismatch seeds | 37 of 41 lock before the rail reaches 1.08 V (settling 0 us), release floor 46.3 +- 5.9 mV (least 30.6 mV); 4 stop with 'timestep too small' at the release, 7.59 to 7.87 ms |
+| `make startup-codes` | the 10 ms start-up at codes 00000 and 11111 at slow_cold and fast_hot, -20 and 85 C | 7 of 8 lock; slow_cold, -20 C, code 00000 stops at the release, 7.548 ms; at -20 C the release floor is 43.3 to 45.8 mV; at 85 C the kick lets go at a 0.38 to 0.40 V rail, before the core conducts, and no kick follows |
+| `make comparator` | the comparator's release and re-arm thresholds over 40 mismatch samples at slow_cold and at ff, -20 C | COMPARATOR_RESULT |
+| `make mismatch-200` | vref before trim over 200 mismatch samples at tt | MISMATCH_RESULT |
+| `make trim-sweep` | all 32 trim codes at tt, slow_cold and fast_hot | TRIM_RESULT |
+
+The stops are knife edges at the trigger's flip, and the design notes (Start-up, Stops at the
+kick's edges) trace the slow_cold, code 00000 one to the floating middles of the two-device stacks
+on ready. signoff/pending lists each run that is not complete. The start-up bench's settling
+measure reads the whole run (10400 us) at codes 00000 and 11111, because vref there lies outside
+the untrimmed window that it uses to refuse a false state, so records/startup_codes.csv shows the
+lock by vref_final_v.
 
 ### Model
 
