@@ -80,7 +80,7 @@ Start-up
 ========
 
 At power-up the start-up holds its kick until the comparator sees vref clear va_tap by about
-45 mV, then lets go in one step. While the kick is on, the op-amp drives vg itself, so vref
+56 mV at slow_cold (records/comparator_slow_cold.csv), then lets go in one step. While the kick is on, the op-amp drives vg itself, so vref
 overshoots its final value for a few microseconds as the op-amp comes out of its limit, and then
 settles. Settling counts from the source reaching 1.08 V until vref stays within 1 % of its final
 value. The table below comes from the startup bench of the CI run that the README names
@@ -99,15 +99,14 @@ beyond the start-up's rails, which the project holds to 0.1 V (startup_excursion
 Rail dips
 ---------
 
-A dip of the rail after lock re-arms the kick, and vref recovers. On an earlier cut of this
-start-up, with 1 us edges, a 10 us dip to 0 V recovered in 12.2 us (tt), 19.9 us (slow_cold) and
-10.8 us (fast_hot) from the rail's return through 1.08 V, with no simulator stop (dip bench,
-``signoff sim records/vitane_records.toml dip --at dip_v=0 --at dip_us=10``, extracted core, one
-run at each corner). The cut that followed changed the kick's current device and moved one
-capacitor, and the dips were not run again. During such a dip the rail
-falls faster than the start-up's nodes and vref's 2 pF can follow, so their drain junctions hold
-them up to about 0.5 V above the collapsing rail for about a microsecond. The full set of dips,
-``make dips``, was not run on this revision.
+A dip of the rail after lock re-arms the kick, and vref recovers. With 1 us edges, dips to 0.9,
+0.5 and 0 V for 10 and 100 us at tt, slow_cold and fast_hot all recover (``make dips``,
+records/dips.csv, extracted core), in 0.2 us after a dip to 0.9 V at tt and at most 23.4 us after
+100 us at 0 V at slow_cold, counted from the rail's return through 1.08 V, with no simulator stop.
+During a dip to 0 V the rail falls faster than the start-up's nodes and vref's 2 pF can follow,
+so their drain junctions hold them up to 0.65 V above the collapsing rail for about a
+microsecond. A rail that sags to 0.95, 0.90 or 0.82 V and stays there for 20 ms at slow_cold or
+ff, -20 C gives no kick and no change of state (``make sags``, records/sags.csv).
 
 Trim
 ====
@@ -120,18 +119,18 @@ R3 is 185 rppd units above five binary segments of 16, 8, 4, 2 and 1 units, one 
    VREF(c) = VREF(10000) x (216 - c) / 200
 
 The table gives the transistors' vref at tt from ``make trim-sweep`` (records/trim_tt.csv,
-extracted core). The transfer is monotonic at all three corners, with a mean step of 2.96 to
-2.98 mV (least 2.58, largest 3.10 mV). The range is +47.3 to +47.6 mV at 00000 and -44.7 mV at
-11111 from 10000.
+extracted core, this revision). The transfer is monotonic at all three corners, with a mean step
+of 2.97 to 2.98 mV (least 2.58, largest 3.11 mV). The range is +47.3 to +47.7 mV at 00000 and
+-44.6 to -44.7 mV at 11111 from 10000 (records/trim_summary.csv).
 
 ========  ==========  ========  ==========
 Code      VREF at tt  Code      VREF at tt
 ========  ==========  ========  ==========
-00000     0.6483 V    10000     0.6007 V
-00100     0.6364 V    10100     0.5888 V
-01000     0.6245 V    11000     0.5768 V
-01100     0.6126 V    11100     0.5649 V
-01111     0.6037 V    11111     0.5560 V
+00000     0.6485 V    10000     0.6008 V
+00100     0.6366 V    10100     0.5889 V
+01000     0.6247 V    11000     0.5769 V
+01100     0.6127 V    11100     0.5650 V
+01111     0.6038 V    11111     0.5561 V
 ========  ==========  ========  ==========
 
 To trim, measure vref at 10000 and pick the code nearest 0.600 V by the formula above. Every
@@ -141,15 +140,16 @@ Noise
 =====
 
 The results table gives the output noise density at 10 kHz at every corner and crossing (.noise,
-extracted core). At ff_wcs, the highest, 368.3 nV/rtHz, the largest sources are R1 (148.8), M2's
-degeneration (132.9), the op-amp's loads (121.9 and 117.2), M2 (106.2) and each input-pair device
-(104.1), from the noise bench at ff_wcs broken down by device (design notes, Noise and PSRR).
+extracted core). At ff_wcs, the highest, 368.2 nV/rtHz in the CI run that the README names, the
+largest sources are R1 (148.8), M2's degeneration (132.9), the op-amp's loads (121.9 and 117.2),
+M2 (106.2) and each input-pair device (104.1), from the noise bench at ff_wcs broken down by device
+on the previous revision, whose start-up alone differs (design notes, Noise and PSRR).
 
 In the 0.1 to 10 Hz band the model's seeded 10 s record gives 145.5 uVpp at tt against the
-150 uVpp stretch target (``signoff sim signoff/vitane.toml model --corner tt``, this revision's
-circuit), and the results table gives it at every corner. Flicker noise of the op-amp's loads and pair and of
-the mirror's M2 branch makes it, so if your ADC averages over longer than 10 s, the op-amp's
-flicker sets what you see.
+150 uVpp stretch target, and 156.5 uVpp at fast_hot, which misses it (model, the CI run that the
+README names), and the results table gives it at every corner. Flicker noise of the op-amp's loads
+and pair and of the mirror's M2 branch makes it, so if your ADC averages over longer than 10 s, the
+op-amp's flicker sets what you see.
 
 Model
 =====
@@ -202,22 +202,21 @@ Rows still open
 ===============
 
 Every binding row of the specification is judged in the CI run that the README names. What is
-still open is the set of recorded runs, most of which were not made on this revision of the
-start-up, op-amp and mirror, and one simulator stop at a trim extreme.
+still open is in the start-up, found by the recorded runs of this revision. Keep it in mind if
+your rail can dip while the chip is cold and fast.
 
 =========================  ==============================================================
 Item                       Status
 =========================  ==============================================================
-10 ms start-up at the      3 of 8 runs give figures and lock. At slow_cold, -20 C, code
-trim extremes              00000, ngspice stops at 7.53 ms as kick_hold floats. A fix is
-                           found in trial runs and not yet in the design.
-comparator thresholds      19 of 40 samples at slow_cold, -20 C: re-arm 5.69 +- 4.74 mV,
-                           release 49.49 +- 4.94 mV over the 10 that finished, 7 stop as
-                           the kick re-arms. ff, -20 C not run.
-rail sags and dips         not run in full on this revision
-200 untrimmed samples,     not run on this revision
-40-seed 10 ms start-up,
-trim sweep
+kick left on after a       In the comparator bench at ff, -20 C, 31 of 40 mismatch samples
+re-arm at ff, -20 C        keep the kick on once re-armed near lock, with vref shifted by
+                           the kick's current. Power-ups, sags and dips all end released.
+stops at the kick's edges  ngspice stops with 'timestep too small' as the trigger flips in
+                           4 of 41 10 ms start-ups at slow_cold, -20 C, in 1 of 8 at the
+                           trim extremes, in 1 of 200 untrimmed power-ups and in 9 of 80
+                           comparator samples.
+200 untrimmed samples      199 of 200 lock (sigma 4.79 mV); sample 146 stops at the
+                           power-up's release.
 plots                      not regenerated on this revision
 =========================  ==============================================================
 

@@ -269,10 +269,12 @@ start-up, which steers the op-amp with a current into va instead of holding vg a
        samples, 9 stopped at the trigger's edge), not the 60 and 24 mV of its comments. At code
        11111, ff, -20 C, 10 us ramp, the dip after release leaves 34.9 mV, 4.3 sigma from re-arming.
      - moderate
-     - The comments give the comparator bench's thresholds. The release step is now about 15 mV,
-       so after release vref - va_tap stays at 41.6 mV or more in the trim-extreme runs, 7.6 sigma
-       above the re-arm threshold of the 10 comparator samples that finished (5.69 +- 4.74 mV).
-       The 40-sample records are not complete (signoff/pending).
+     - The comments give the comparator bench's thresholds over 40 samples: release at 56.1 +-
+       6.6 mV and re-arm at 1.4 +- 4.4 mV at slow_cold, -20 C (33 finished). The release step is
+       now about 15 mV, so after release vref - va_tap stays at 30.6 mV or more in the 40-seed
+       10 ms runs and 43.3 mV or more at the trim extremes at -20 C, 6.7 and 9.6 sigma above
+       re-arming. At ff, -20 C the kick stays on after a re-arm near lock in 31 of 40 samples,
+       which is open (signoff/pending).
      - records/comparator_slow_cold.csv and records/comparator_fast_hot.csv (``make comparator``,
        benches/comparator.sp, 40 samples each at -20 C), and release_floor_mv in
        records/startup_codes.csv
@@ -283,7 +285,10 @@ start-up, which steers the op-amp with a current into va instead of holding vg a
        operating conditions.
      - moderate
      - The kick no longer holds vg against the op-amp, so there is no soft release and no plateau.
-       The datasheet no longer excludes fast returns of the rail.
+       All 18 dips with 1 us edges recover, and the datasheet no longer excludes fast returns of
+       the rail. The 10 ms runs still stop with 'timestep too small' at the trigger's flip in 4 of
+       41 seeds and 1 of 8 trim-extreme runs, traced to the floating middles of the stacks on
+       ready, which is open (signoff/pending).
      - records/startup_codes.csv (``make startup-codes``), records/mismatch_200.csv (``make
        mismatch-200``), records/dips.csv with 1 us edges (``make dips``)
    * - 24

@@ -292,12 +292,20 @@ def status_text(line, config, pending):
 
 
 def label_of(line):
-    """Row name with its points or statistic, as settle_ramp_10us, -20 C."""
+    """Row name with its points or statistic, as settle_ramp_10us, -20 C or startup_excursion, 10 us
+    ramp, -20 C."""
     points = line["points"]
-    # The row's name says its ramp.
-    shown = [part for part in points.split() if not part.startswith("ramp_us=")] if "=" in points else [points]
-    text = points_text(" ".join(shown)) if "=" in points else points
-    return ", ".join(part for part in (line["row"], text) if part)
+    if "=" not in points:
+        return ", ".join(part for part in (line["row"], points) if part)
+    ramps, shown = [], []
+    for part in points.split():
+        name, _, value = part.partition("=")
+        if name != "ramp_us":
+            shown.append(part)
+        elif "ramp" not in line["row"]:
+            # a row whose name does not say its ramp
+            ramps.append(f"{ramp_text(float(value))} ramp")
+    return ", ".join(part for part in (line["row"], *ramps, points_text(" ".join(shown))) if part)
 
 
 def limit_with_unit(line):

@@ -364,3 +364,14 @@ def test_garbled_core_report_fails(tmp_path, fault):
     before = readme.read_text()
     assert core_case(tmp_path, readme, core) == 1
     assert readme.read_text() == before and not (tmp_path / "results.rst").exists()
+
+
+@pytest.mark.parametrize("row, points, label", [
+    ("settle_ramp_10us", "ramp_us=10 temp=-20", "settle_ramp_10us, -20 C"),
+    ("startup_excursion", "ramp_us=10 temp=-20", "startup_excursion, 10 us ramp, -20 C"),
+    ("startup_excursion", "ramp_us=10000 temp=85", "startup_excursion, 10 ms ramp, 85 C"),
+    ("vref_sigma", "sigma of 40 samples", "vref_sigma, sigma of 40 samples"),
+])
+def test_label_names_a_ramp_that_the_row_does_not(row, points, label):
+    print(f"results table test: label of {row} at {points}")
+    assert results_table.label_of({"row": row, "points": points}) == label
