@@ -217,7 +217,6 @@ stops at the kick's edges  ngspice stops with 'timestep too small' as the trigge
                            comparator samples.
 200 untrimmed samples      199 of 200 lock (sigma 4.79 mV); sample 146 stops at the
                            power-up's release.
-plots                      not regenerated on this revision
 =========================  ==============================================================
 
 signoff/pending lists each with its reason, and the design notes give the causes found.

@@ -297,9 +297,11 @@ def startup_plot(runs, command, out, ramp_us):
     shown = 10.4e-3 if long_ramp else 100e-6
     title = f"Start-up on a {ramp_us / 1000:g} ms rail ramp" if long_ramp else f"Start-up on a {ramp_us:g} us rail ramp"
     plot, (axes,) = figure(title, caption_of(command, "corner tt at -20 and 85 C"))
+    run_ends = []
     for temp in STARTUP_TEMPS:
         folder = run_folder(runs, "startup", f"tt_ramp_us_{float(ramp_us)}_temp_{float(temp)}")
         time, vref, supply = read_startup(folder)
+        run_ends.append(time[-1])
         settle_us = settle_time(time, vref, supply) * 1e6
         near = time <= shown
         colour = COLOURS[temp]
@@ -307,7 +309,7 @@ def startup_plot(runs, command, out, ramp_us):
         settled = f"settles {settle_us:.1f} us after 1.08 V" if settle_us > 0 else "settled before 1.08 V"
         axes.plot(time[near] * scale, vref[near], "-", color=colour, label=f"vref, {temp} C, {settled}")
     axes.axhline(1.08, color="0.5", linewidth=0.8, linestyle=":", label="1.08 V")
-    axes.set_xlabel(f"time ({unit})" + ("" if long_ramp else f", the first {shown * 1e6:g} us of {(ramp_us + 400):g} us"))
+    axes.set_xlabel(f"time ({unit})" + ("" if long_ramp else f", the first {shown * 1e6:g} us of {max(run_ends) * 1e6:.0f} us"))
     axes.set_ylabel("voltage (V)")
     axes.set_xlim(0, shown * scale)
     axes.grid(alpha=0.3)
@@ -389,7 +391,8 @@ def mismatch_plot(table, runs, command, out):
     values, failed, notes = read_mismatch(table)
     model, seed = read_model_samples(run_folder(runs, "model", "tt"))
     low, high = VREF_WINDOW
-    unfinished = f" (samples {', '.join(run.rsplit('_', 1)[-1] for run in failed)} did not)" if failed else ""
+    numbers = ", ".join(run.rsplit("_", 1)[-1] for run in failed)
+    unfinished = f" ({'samples' if len(failed) > 1 else 'sample'} {numbers} did not)" if failed else ""
     caption = caption_of(notes["command"], f"corner tt, {len(values)} of {len(values) + len(failed)} samples finished{unfinished}",
                          RECORDED_VIEWS[notes["view"]], "recorded in records/mismatch_200.csv")
     caption["more"].append(caption_of(command, f"corner tt, {len(model):,} samples, seed {seed}", MODEL_VIEW,
