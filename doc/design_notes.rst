@@ -262,8 +262,11 @@ Stops at the kick's edges (open)
    1 pS path from kick_hold or from zero_mid to vss_startup lets the run through (release floor
    46.0 mV). So the cause is the floating middles of the two-device stacks on ready, which a
    capacitor only slows. The fix, a defined path on each of them in every state that costs no
-   current at lock, is not made in this revision. The kit's users report the same stop, naming the
-   npn13G2 instance, at fast switching edges.
+   current at lock, is not made in this revision. A trial that moved the kick hold's switch and
+   the pull-down's limiter below their vg-gated devices, onto vref, so that neither middle floats,
+   locked that run (release floor 45.7 mV), but 2 of mismatch samples 1 to 22 still stopped
+   against 4 without it, sample 17 at the same 7.591 ms in both, so a second cause remains. The
+   kit's users report the same stop, naming the npn13G2 instance, at fast switching edges.
 
 Kick stuck on after a re-arm at ff, -20 C (open)
    In the comparator bench at ff, -20 C, 31 of 40 mismatch samples never let the kick go after the
