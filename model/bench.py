@@ -102,8 +102,13 @@ def solve_with_mirror(ports, mirror, opamp=None):
     return solve(blocks.core_at(ports, point, opamp)), point
 
 
+def nearest_point(temp_c):
+    """Index of the model's temperature point nearest temp_c"""
+    return int(np.argmin(abs(TEMPERATURES - temp_c)))
+
+
 def transistor_vref(run):
-    start = TEMPERATURES[int(np.argmin(abs(TEMPERATURES - run.temp_c)))]
+    start = TEMPERATURES[nearest_point(run.temp_c)]
     run.simulate("circuit.sp", sweep_start=f"{start:g}")
     hot = blocks.read_table(run.folder / "circuit_hot.txt", 5)
     cold = blocks.read_table(run.folder / "circuit_cold.txt", 5)
@@ -174,7 +179,7 @@ def main():
     noise.report(run, ports, final, TEMPERATURES)
     if run.corner == "tt" and not run.seed:
         # the specification states mismatch at the typical corner, so the yield runs there
-        nearest = int(np.argmin(abs(TEMPERATURES - run.temp_c)))
+        nearest = nearest_point(run.temp_c)
         solution, point = final[nearest]
         spread.report(run, blocks.core_at(ports[nearest], point, opamp[nearest]), solution, point)
 
